@@ -1,0 +1,42 @@
+cortia ac: transimpedance against frequency at the nominal code
+.include $ROOT/spice/cortia_channel.sp
+.include $ROOT/bench/channel_nodeset.sp
+
+* the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
+* across a junction would move vint by volts
+.option gmin=1e-15
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* source: dc current beside its 2 pF
+iin 0 iin dc 0 ac 1
+cs iin 0 2p
+cl out 0 5p
+
+* code 16
+vd4 d4 0 {vdd}
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+
+xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+
+.control
+op
+let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+let vint_offset = abs(vint_err)
+echo "vint_err_mv = $&vint_err"
+echo "vint_offset_mv = $&vint_offset"
+
+ac dec 40 100 100meg
+let zt = mag(v(out))
+meas ac zt_10k find zt at=10k
+let level = zt_10k/sqrt(2)
+meas ac bw_hz when zt=level fall=1 from=10k
+let peak = db(vecmax(zt)/zt_10k)
+echo "zt_10k_ohm = $&zt_10k"
+echo "peak_db = $&peak"
+.endc
+.end

@@ -1,0 +1,37 @@
+cortia noise: input current noise at 10 kHz with 1 nA dc input
+.include $ROOT/spice/cortia_channel.sp
+
+* the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
+* across a junction would move vint by volts
+.option gmin=1e-15
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+iin 0 iin dc 1n ac 1
+cs iin 0 2p
+cl out 0 5p
+
+vd4 d4 0 {vdd}
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+
+xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+
+.control
+op
+let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+let vint_offset = abs(vint_err)
+echo "vint_err_mv = $&vint_err"
+echo "vint_offset_mv = $&vint_offset"
+
+noise v(out) iin lin 1 10k 10k
+setplot noise1
+let in_fa = inoise_spectrum*1e15
+let out_nv = onoise_spectrum*1e9
+echo "in_fa = $&in_fa"
+echo "out_nv = $&out_nv"
+.endc
+.end

@@ -1,0 +1,154 @@
+cortia stab: loop gains of A1, A2 and H's amplifier by double injection
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/integrator.sp
+.include $ROOT/spice/reset_loop.sp
+.include $ROOT/spice/differentiator.sp
+
+* the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
+* across a junction would move vint by volts
+.option gmin=1e-15
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+iin 0 iin dc 0
+cs iin 0 2p
+cl out 0 5p
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+
+* the channel, built from its sub-blocks so that each loop can be opened at an amplifier's
+* output. every injection source is 0 V or 0 A, so the operating point is the channel's own.
+* ci, rd and cfd repeat the sizes of the integrator and differentiator cells.
+xbias iref vcmi vref vcm ib_int ib_diff ib_reset vdd 0 bias
+
+* integrator
+xota iin vcmi int_out ib_int vdd 0 a1_ota
+vinj_int int_out vint dc 0 ac 0
+iinj_int 0 vint dc 0 ac 0
+xci vint iin sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+cw_iin iin 0 20f
+cw_vint vint 0 10f
+
+* reset loop
+xrbias ib_reset x vgr ih pt nt vdd 0 reset_bias
+xhamp hsum vref vh ih vdd 0 h_amp
+vinj_h vh hfb dc 0 ac 0
+iinj_h 0 hfb dc 0 ac 0
+xhnet vint hsum hfb vgr x 0 h_net
+xret vh iin vref x ib_reset pt nt vdd 0 reset_return
+cw_vh vh 0 10f
+
+* differentiator
+xbank vint dsum d4 d3 d2 d1 d0 vdd 0 cd_bank
+xa2 dsum vcm diff_out ib_diff vdd 0 a2_opamp
+vinj_diff diff_out out dc 0 ac 0
+iinj_diff 0 out dc 0 ac 0
+xrd dsum out 0 sky130_fd_pr__res_high_po w=1.41 l=107.2
+xcfd dsum out sky130_fd_pr__cap_mim_m3_1 w=41.38 l=41.38
+cw_dsum dsum 0 20f
+
+* channel wire loads
+cw1 vint 0 30f
+cw2 iin 0 20f
+cw3 out 0 20f
+
+.control
+op
+let vint_err = (v(vint) - v(vref))*1000
+let vint_offset = abs(vint_err)
+echo "vint_err_mv = $&vint_err"
+echo "vint_offset_mv = $&vint_offset"
+
+* each loop: voltage injected, then current injected, then
+* t = (tv ti - 1)/(tv + ti + 2) with tv = -v(a)/v(b) and ti = i_a/i_b
+
+* a1 loop
+alter @vinj_int[acmag] = 1
+ac dec 20 10 1g
+let tv = -v(int_out)/v(vint)
+alter @vinj_int[acmag] = 0
+alter @iinj_int[acmag] = 1
+ac dec 20 10 1g
+let ti = -i(vinj_int)/(1 + i(vinj_int))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tmag = mag(t)
+let tphase = cph(t)*180/pi
+meas ac fc_int when tmag=1 fall=1
+meas ac phase_int find tphase at=fc_int
+let pm = 180 + phase_int
+let pm_int = pm - 360*floor((pm + 180)/360)
+alter @iinj_int[acmag] = 0
+echo "pm_int_deg = $&pm_int"
+
+* h amplifier loop
+alter @vinj_h[acmag] = 1
+ac dec 20 10 1g
+let tv = -v(vh)/v(hfb)
+alter @vinj_h[acmag] = 0
+alter @iinj_h[acmag] = 1
+ac dec 20 10 1g
+let ti = -i(vinj_h)/(1 + i(vinj_h))
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tmag = mag(t)
+let tphase = cph(t)*180/pi
+meas ac fc_hamp when tmag=1 fall=1
+meas ac phase_hamp find tphase at=fc_hamp
+let pm = 180 + phase_hamp
+let pm_hamp = pm - 360*floor((pm + 180)/360)
+alter @iinj_h[acmag] = 0
+echo "pm_hamp_deg = $&pm_hamp"
+
+* a2 loop at code 0
+alter @vinj_diff[acmag] = 1
+ac dec 20 10 1g
+let tv = -v(diff_out)/v(out)
+alter @vinj_diff[acmag] = 0
+alter @iinj_diff[acmag] = 1
+ac dec 20 10 1g
+let ti = -i(vinj_diff)/(1 + i(vinj_diff))
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tmag = mag(t)
+let tphase = cph(t)*180/pi
+meas ac fc_diff0 when tmag=1 fall=1
+meas ac phase_diff0 find tphase at=fc_diff0
+let pm = 180 + phase_diff0
+let pm_diff0 = pm - 360*floor((pm + 180)/360)
+alter @iinj_diff[acmag] = 0
+echo "pm_diff_code0_deg = $&pm_diff0"
+
+* a2 loop at code 31
+alter vd4 dc = $&op1.v(vdd)
+alter vd3 dc = $&op1.v(vdd)
+alter vd2 dc = $&op1.v(vdd)
+alter vd1 dc = $&op1.v(vdd)
+alter vd0 dc = $&op1.v(vdd)
+alter @vinj_diff[acmag] = 1
+ac dec 20 10 1g
+let tv = -v(diff_out)/v(out)
+alter @vinj_diff[acmag] = 0
+alter @iinj_diff[acmag] = 1
+ac dec 20 10 1g
+let ti = -i(vinj_diff)/(1 + i(vinj_diff))
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let tmag = mag(t)
+let tphase = cph(t)*180/pi
+meas ac fc_diff31 when tmag=1 fall=1
+meas ac phase_diff31 find tphase at=fc_diff31
+let pm = 180 + phase_diff31
+let pm_diff31 = pm - 360*floor((pm + 180)/360)
+echo "pm_diff_code31_deg = $&pm_diff31"
+
+let pm_diff = (ac6.pm_diff0 + pm_diff31 - abs(ac6.pm_diff0 - pm_diff31))/2
+let fc_diff = (ac6.fc_diff0 + fc_diff31 - abs(ac6.fc_diff0 - fc_diff31))/2
+let fc_int_mhz = ac2.fc_int/1e6
+let fc_diff_mhz = fc_diff/1e6
+let fc_hamp_khz = ac4.fc_hamp/1e3
+echo "pm_diff_deg = $&pm_diff"
+echo "fc_int_mhz = $&fc_int_mhz"
+echo "fc_diff_mhz = $&fc_diff_mhz"
+echo "fc_hamp_khz = $&fc_hamp_khz"
+.endc
+.end

@@ -1,0 +1,45 @@
+cortia tran: whole channel in transient, 1 nA at 10 kHz on 2 nA dc
+.include $ROOT/spice/cortia_channel.sp
+
+* the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
+* across a junction would move vint by volts
+.option gmin=1e-15
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+iin 0 iin dc 2n sin(2n 1n 10k)
+cs iin 0 2p
+cl out 0 5p
+
+vd4 d4 0 {vdd}
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+
+xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+
+.control
+save out xdut.vint xdut.vref vdd#branch
+op
+let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+let vint_offset = abs(vint_err)
+echo "vint_err_mv = $&vint_err"
+echo "vint_offset_mv = $&vint_offset"
+
+* two periods to settle, then three whole periods on a uniform grid
+tran 0.2u 0.5m 0.2m 0.2u
+linearize out vdd#branch
+let phase = 2*pi*1e4*time
+let swing = v(out) - mean(v(out))
+let in_phase = 2*mean(swing*sin(phase))
+let quadrature = 2*mean(swing*cos(phase))
+let zt_mohm = sqrt(in_phase^2 + quadrature^2)/1n/1e6
+let idd_ma = -mean(i(vdd))*1e3
+let out_dc = mean(v(out))
+echo "zt_mohm = $&zt_mohm"
+echo "idd_ma = $&idd_ma"
+echo "out_dc_v = $&out_dc"
+.endc
+.end

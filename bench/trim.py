@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Production trim of one channel, then its check at this run's corner, in one ngspice run."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_TEMP = 27
+TRIM_VDD = 1.8
+SWEEP_CODES = (8, 24)
+NOMINAL_CODE = 16
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def code_levels(code, high):
+    return [high if code >> bit & 1 else 0.0 for bit in range(4, -1, -1)]
+
+
+def alter_code(levels):
+    return "\n".join(f"alter vd{bit} dc = {level}" for bit, level in zip(range(4, -1, -1), levels))
+
+
+def alter_code_from_raw():
+    return "\n".join(f"alter vd{bit} dc = $trim_level{bit}" for bit in range(4, -1, -1))
+
+
+def channel_subcircuit():
+    text = (ROOT / "spice" / "cortia_channel.sp").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def deck(header, netlist, check_temp, check_vdd):
+    sweep_runs = []
+    for code in SWEEP_CODES:
+        sweep_runs.append(f"""{alter_code(code_levels(code, TRIM_VDD))}
+op
+let err_sweep_{code} = (v(xdut.vint) - v(xdut.vref))*1000
+echo "vint_err_trim_{code}_mv = $&err_sweep_{code}"
+ac lin 9 8k 12k
+wrdata sweep_{code}.txt v(out)
+""")
+    return f"""cortia trim: production trim at {TRIM_TEMP} C and {TRIM_VDD} V, check at {check_temp} C and {check_vdd} V
+.include {header}
+.include {netlist}
+{channel_subcircuit()}
+
+* the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
+* across a junction would move vint by volts
+.option gmin=1e-15
+
+vdd vdd 0 {{vdd}}
+iref vdd iref 10u
+iin 0 iin dc 0 ac 1
+cs iin 0 2p
+cl out 0 5p
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+
+* thermometer: 1 V at 27 C, 1 mV more for every degree
+itemp 0 thermometer 1m
+rtemp thermometer 0 1k tc1=1e-3
+
+.control
+alterparam vdd = {TRIM_VDD}
+reset
+option temp = {TRIM_TEMP}
+op
+let trim_temp = (v(thermometer) - 1)*1000 + 27
+echo "trim_temp_c = $&trim_temp"
+
+{"".join(sweep_runs)}
+shell sh trim_code.sh
+load code.raw
+set trim_code = "$&trim_code"
+set trim_clamped = "$&trim_clamped"
+{chr(10).join(f'set trim_level{bit} = "$&level{bit}"' for bit in range(4, -1, -1))}
+echo "code = $trim_code"
+echo "clamped = $trim_clamped"
+
+alterparam vdd = {check_vdd}
+reset
+option temp = {check_temp}
+{alter_code(code_levels(NOMINAL_CODE, check_vdd))}
+op
+let check_temp = (v(thermometer) - 1)*1000 + 27
+echo "check_temp_c = $&check_temp"
+ac lin 1 10k 10k
+let zt_untrimmed = mag(v(out))
+echo "zt_untrimmed_ohm = $&zt_untrimmed"
+
+{alter_code_from_raw()}
+op
+let err_check = (v(xdut.vint) - v(xdut.vref))*1000
+echo "vint_err_mv = $&err_check"
+ac lin 1 10k 10k
+let zt_trimmed = mag(v(out))
+echo "zt_trimmed_ohm = $&zt_trimmed"
+.endc
+.end
+"""
+
+
+def figures(log):
+    values = {}
+    for match in re.finditer(r"^([a-z_0-9]+) = (\S+)\s*$", log, re.MULTILINE):
+        values[match.group(1)] = match.group(2)
+    return values
+
+
+def fail(message):
+    print(f"trim bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    check_temp = float(os.environ["SIGNOFF_TEMP"])
+    check_vdd = float(os.environ["SIGNOFF_VDD"])
+
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    (workdir / "trim.sp").write_text(deck(header, netlist, check_temp, check_vdd))
+
+    # ngspice reads a redirect on its own command line, so the trim runs from a script
+    sweep_args = " ".join(f"--sweep {code} sweep_{code}.txt" for code in SWEEP_CODES)
+    (workdir / "trim_code.sh").write_text(
+        f"PYTHONPATH={ROOT} {sys.executable} -m trim.procedure {sweep_args} --raw code.raw --high {check_vdd} > trim.log 2>&1\n"
+    )
+    run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=workdir, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (workdir / "trim_run.log").write_text(log)
+    if run.returncode != 0:
+        fail(f"ngspice exited with {run.returncode}, see trim_run.log")
+    for line in log.splitlines():
+        # a failed operating point goes on silently as a transient one, so that counts as a failure too
+        if re.search(r"\berror\b|singular|timestep too small|transient op|could not be simulated", line, re.I):
+            fail(f"ngspice: {line.strip()}, see trim_run.log")
+
+    values = figures(log)
+    needed = ["trim_temp_c", "check_temp_c", "code", "clamped", "zt_untrimmed_ohm", "zt_trimmed_ohm", "vint_err_mv"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        trim_log = workdir / "trim.log"
+        detail = trim_log.read_text().strip() if trim_log.exists() else "no trim.log"
+        fail(f"no {', '.join(missing)} in the ngspice log ({detail})")
+    number = {name: float(values[name]) for name in needed}
+
+    # the temperature must have taken at both steps
+    if abs(number["trim_temp_c"] - TRIM_TEMP) > 0.5 or abs(number["check_temp_c"] - check_temp) > 0.5:
+        fail(f"temperature did not take: trim at {number['trim_temp_c']} C, check at {number['check_temp_c']} C")
+
+    signed = (number["zt_trimmed_ohm"] / 1e6 - 1) * 100
+    untrimmed = (number["zt_untrimmed_ohm"] / 1e6 - 1) * 100
+    for code in SWEEP_CODES:
+        print(f"vint_err_trim_{code}_mv = {values.get(f'vint_err_trim_{code}_mv', 'nan')}")
+    print(f"vint_err_mv = {number['vint_err_mv']:.4g}")
+    print(f"vint_offset_mv = {abs(number['vint_err_mv']):.4g}")
+    print(f"code = {int(number['code'])}")
+    print(f"clamped = {int(number['clamped'])}")
+    print(f"zt_untrimmed_mohm = {number['zt_untrimmed_ohm'] / 1e6:.5f}")
+    print(f"zt_trimmed_mohm = {number['zt_trimmed_ohm'] / 1e6:.5f}")
+    print(f"err_untrimmed_signed_pct = {untrimmed:.3f}")
+    print(f"err_signed_pct = {signed:.3f}")
+    print(f"err_pct = {abs(signed):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,15 @@
+.include reset_bias.sp
+.include h_amp.sp
+.include h_net.sp
+.include reset_return.sp
+
+.subckt reset_loop vint iin vref ibias vdd vss
+xbias ibias x vgr ih pt nt vdd vss reset_bias
+* h and the reducer's buffer both take vref, so a supply step moves vh and x together
+xamp sum vref vh ih vdd vss h_amp
+xnet vint sum vh vgr x vss h_net
+xret vh iin vref x ibias pt nt vdd vss reset_return
+
+* estimated wire load
+cw_vh vh vss 10f
+.ends reset_loop

@@ -1,0 +1,75 @@
+# cortia
+
+cortia is one channel of a transimpedance front end for impedance and lock-in sensing of nanodevices and electrodes, built as a hard macro in SKY130 at 1.8 V. It gives 1 MOhm of transimpedance to beyond 1 MHz, with an input current noise of about 50 fA/rtHz at 10 kHz, and works from 1.7 to 1.9 V and from 0 to 70 C.
+
+The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts the input current to a voltage, and a differentiator with Rd near 25 kOhm and Cd near 20 pF converts it back, so the transimpedance is Rd Cd/Ci. A DC reset loop returns the input's DC current, up to 5 nA of either sign, through pseudo-resistors and a 24:1 current reducer, so the integrator never saturates on it. The 5-bit Cd code trims the gain once in production.
+
+```
+                            Ci 0.5 pF
+                        +------||------+
+                        |              |                    Cfd
+  iin --+---------------+---|-\        |                +---||---+
+        |                   |  >-------+--- vint --||---+--/\/\--+
+   Cs 2 pF (source)  vcmi --|+/  A1              Cd     |   Rd   |
+        |                                     d4..d0    +--|-\   |
+        |                                                  |  >--+--- out
+        |                                           vcm ---|+/ A2
+        |
+        +--- 1/24 reducer <--- pseudo-resistors <--- vh <--- H(s) <--- vint, vref
+```
+
+## Blocks
+
+| Cell | Contents | Netlist |
+|---|---|---|
+| integrator | A1, a folded-cascode OTA with a pfet_01v8_lvt input pair, and Ci of cap_mim_m3_1 | spice/integrator.sp, spice/a1_ota.sp |
+| reset_loop | H(s) around a Miller-compensated two-stage amplifier, the biased pseudo-resistors, the back-to-back transdiodes and the 24:1 reducer | spice/reset_loop.sp, spice/h_amp.sp, spice/h_net.sp, spice/reset_return.sp, spice/reset_bias.sp |
+| differentiator | A2, a two-stage Miller op-amp with a pfet_01v8_lvt pair, Rd of res_high_po, Cfd, and Cd as 15 pF plus a 5-bit bank with transmission gates | spice/differentiator.sp, spice/a2_opamp.sp, spice/cd_bank.sp |
+| bias | mirrors of the 10 uA reference current and the filtered references vcmi, vref and vcm | spice/bias.sp |
+| cortia_channel | the level above the four cells, included by the testbenches | spice/cortia_channel.sp |
+
+Every cell is still a schematic. None is drawn yet.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| iin | input | held at vcmi, about 0.5 V | current input, DC up to 5 nA of either sign |
+| out | output | DC at vcm, about vdd/2 | voltage output, load 5 pF |
+| d4 .. d0 | input | vss or vdd | Cd code, d4 the MSB, 15 pF at code 0 to 24.92 pF at code 31 |
+| iref | input | about 0.7 V | 10 uA reference current sunk by the bias cell |
+| vdd, vss | supply | 1.7 to 1.9 V | one supply and ground |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project is signed off by `signoff`, the sign-off command installed on the design machines (`signoff help`), which this project needs and does not contain. Its configuration is signoff/cortia.toml, which includes the specification's limits in signoff/cortia.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in signoff/pending, and a run with open rows ends in SIGNOFF OPEN or SIGNOFF FAIL.
+
+## Getting started
+
+On a fresh machine with the design tools, two commands do all the set-up. The first simulates the whole channel at the typical corner and prints its figures, and the second runs the tests.
+
+```
+make typical
+make test
+```
+
+Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make signoff` runs the whole sign-off, `make blocks` runs each block's own testbenches at the typical corner, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
+
+## Trim
+
+The production trim measures the gain around 10 kHz at codes 8 and 24 at 27 C and 1.8 V, fits the gain against the code, and picks the code nearest 1 MOhm, clamped to 0 to 31 and flagged when clamped (trim/procedure.py). The trim testbench (bench/trim.py) runs that procedure inside one ngspice run, applies the chosen code at the run's own temperature and supply, and prints the remaining error.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice | the cells and their sub-blocks, one subcircuit a file |
+| bench | the channel's testbenches, and in bench/blocks the blocks' own |
+| trim | the production trim procedure |
+| tests | tests of the trim procedure and of the netlists, with their inputs in tests/cases |
+| signoff | the sign-off configuration, the specification's limits and the pending list |
+| doc | the design review and the notes on design failures |
