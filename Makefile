@@ -27,7 +27,7 @@ $(VENV)/done: requirements.txt
 clean:
 	rm -rf build spec
 
-BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_ac differentiator_stab differentiator_noise differentiator_tg
+BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_ac differentiator_stab differentiator_noise differentiator_tg reset_op reset_loop_pm reset_hamp_pm reset_noise
 
 .PHONY: blocks
 blocks:

@@ -1,5 +1,6 @@
 cortia dcin: transimpedance at 10 kHz against dc input current
 .include $ROOT/spice/cortia_channel.sp
+.include $ROOT/bench/channel_nodeset.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts
@@ -8,7 +9,7 @@ cortia dcin: transimpedance at 10 kHz against dc input current
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
-iin 0 iin dc 0 ac 1
+iin 0 iin dc {dc_side*5n} ac 1
 cs iin 0 2p
 cl out 0 5p
 
@@ -27,13 +28,16 @@ let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
 ac lin 1 10k 10k
 let z_zero = mag(v(out))
 
-alter iin dc = 5n
+* each dc input restarts from its own nodeset
+alterparam dc_side = 1
+reset
 op
 let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
 ac lin 1 10k 10k
 let z_pos = mag(v(out))
 
-alter iin dc = -5n
+alterparam dc_side = -1
+reset
 op
 let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
 ac lin 1 10k 10k

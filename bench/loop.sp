@@ -3,6 +3,7 @@ cortia loop: loop gain of the dc reset loop at 0, +5 and -5 nA
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/reset_loop.sp
 .include $ROOT/spice/differentiator.sp
+.include $ROOT/bench/opened_nodeset.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts
@@ -10,7 +11,7 @@ cortia loop: loop gain of the dc reset loop at 0, +5 and -5 nA
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-iin 0 iin dc 0
+iin 0 iin dc {dc_side*5n}
 cs iin 0 2p
 cl out 0 5p
 vd4 d4 0 0
@@ -74,7 +75,8 @@ let pm_zero = pm - 360*floor((pm + 180)/360)
 alter @iinj_r[acmag] = 0
 echo "pm_zero_deg = $&pm_zero"
 
-alter iin dc = 5n
+alterparam dc_side = 1
+reset
 op
 let err_pos = (v(vint) - v(vref))*1000
 alter @vinj_r[acmag] = 1
@@ -94,7 +96,8 @@ let pm_pos = pm - 360*floor((pm + 180)/360)
 alter @iinj_r[acmag] = 0
 echo "pm_pos_deg = $&pm_pos"
 
-alter iin dc = -5n
+alterparam dc_side = -1
+reset
 op
 let err_neg = (v(vint) - v(vref))*1000
 let offset = max(max(abs(op1.err_zero), abs(op2.err_pos)), abs(err_neg))

@@ -1,5 +1,6 @@
 cortia noise: input current noise at 10 kHz with 1 nA dc input
 .include $ROOT/spice/cortia_channel.sp
+.include $ROOT/bench/channel_nodeset.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts

@@ -6,7 +6,6 @@ cortia opdump: operating point of the whole channel, every node, for the nodeset
 * across a junction would move vint by volts
 .option gmin=1e-15
 
-.param dc_side=0
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 iin 0 iin dc {dc_side*5n}

@@ -3,6 +3,7 @@ cortia stab: loop gains of A1, A2 and H's amplifier by double injection
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/reset_loop.sp
 .include $ROOT/spice/differentiator.sp
+.include $ROOT/bench/opened_nodeset.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts

@@ -1,5 +1,6 @@
 cortia tran: whole channel in transient, 1 nA at 10 kHz on 2 nA dc
 .include $ROOT/spice/cortia_channel.sp
+.include $ROOT/bench/channel_nodeset.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts

@@ -52,6 +52,7 @@ wrdata sweep_{code}.txt v(out)
 .include {header}
 .include {netlist}
 {channel_subcircuit()}
+.include {ROOT}/bench/channel_nodeset.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts

@@ -42,7 +42,27 @@ Every cell is still a schematic. None is drawn yet.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, from one whole `signoff run signoff/cortia.toml`, and is the worst over the corners and temperatures that the row names. The ss corner (1.7 V, res and cap high) gives no figure yet, because ngspice finds no operating point of the whole channel there, so the ss column is empty and every row stands in signoff/pending. The blocks converge at ss on their own testbenches.
+
+| Row | Limit | tt (0 and 70 C) | ff (1.9 V, 0 and 70 C) | ss |
+|---|---|---|---|---|
+| transimpedance at 10 kHz after trim, 27 C (zt_trim_27c) | at most 2% | 0.44% (code 16) | 0.61% (code 27) | no figure |
+| same, 0 and 70 C (zt_trim_span) | at most 5% | 1.89% | 2.88% | no figure |
+| same, 27 C, 8 mismatch samples (zt_trim_27c_mismatch) | at most 2% | 0.64% | | |
+| same, 0 and 70 C, 8 mismatch samples (zt_trim_span_mismatch) | at most 5% | 2.2%, and sample 2 fails at 70 C (false operating point) | | |
+| change of transimpedance between 0 and 5 nA (zt_dc_input) | below 1 dB | 0.005 dB | 0.003 dB | no figure |
+| -3 dB bandwidth with 2 pF source (bandwidth) | at least 1 MHz | 1.66 MHz | 1.97 MHz | no figure |
+| input noise at 10 kHz, 1 nA DC (input_noise) | at most 60 fA/rtHz | 45.9 | 55.0 | no figure |
+| phase margin of A1 (pm_integrator) | at least 45 deg | 108.7 | 101.9 | no figure |
+| phase margin of A2, codes 0 and 31 (pm_differentiator) | at least 45 deg | 85.4 | 76.3 | no figure |
+| phase margin of H's amplifier (pm_reset_amplifier) | at least 45 deg | 83.3 | 81.3 | no figure |
+| phase margin of the reset loop at 0 nA (pm_reset_loop_zero) | at least 45 deg | 76.3 | 77.2 | no figure |
+| phase margin of the reset loop at 5 nA (pm_reset_loop_5na) | at least 45 deg | 88.2 | 88.0 | no figure |
+| transimpedance from a transient, code 16 (function_typical) | 0.95 to 1.05 MOhm | 0.995 MOhm | | |
+| same, untrimmed (function) | 0.75 to 1.25 MOhm | 0.995 MOhm | 0.876 MOhm | no figure |
+| supply current (supply_current) | at most 2.4 mA | 1.23 mA | | |
+
+The untrimmed transimpedance at code 16 and 27 C is 0.996 MOhm at tt and 0.857 MOhm at ff, where res_high_po is 14% low, and the trim brings both within 0.6%. The model, the trim logic and its flow are not built yet, so rows model_agreement and logic_* have no figure. The whole run took 12.6 minutes on 8 cores.
 
 ## Sign-off
 
