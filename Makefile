@@ -14,7 +14,7 @@ test: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(VENV)/done
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config -v || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -62,7 +62,7 @@ Every figure below is from the schematic, from one whole `signoff run signoff/co
 | same, untrimmed (function) | 0.75 to 1.25 MOhm | 0.995 MOhm | 0.876 MOhm | no figure |
 | supply current (supply_current) | at most 2.4 mA | 1.23 mA | | |
 
-The untrimmed transimpedance at code 16 and 27 C is 0.996 MOhm at tt and 0.857 MOhm at ff, where res_high_po is 14% low, and the trim brings both within 0.6%. The model, the trim logic and its flow are not built yet, so rows model_agreement and logic_* have no figure. The whole run took 12.6 minutes on 8 cores.
+The untrimmed transimpedance at code 16 and 27 C is 0.996 MOhm at tt and 0.857 MOhm at ff, where res_high_po is 14% low, and the trim brings both within 0.6%. The model, the trim logic and its flow are not built yet, so rows model_agreement and logic_* have no figure. The whole sign-off run took 12.6 minutes on 8 cores, and `bash .ci/run` on a clean clone took 15.4 minutes.
 
 ## Sign-off
 
