@@ -15,13 +15,13 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - DR1
      - At 70 C with no DC input, an unbiased pseudo-resistor that sets the zero of H conducts 20 to 60 times more than at 27 C, while the biased G0 falls 13%. The zero passes the crossover and the margin falls to 9 to 15 degrees.
      - high
-     - The zero of H and G0 come from pseudo-resistors biased from one current, so their ratio is fixed by device sizes. R1 is a pfet whose gate comes from a chain of units fed from the same nanoampere line as the transdiodes, and its conductance moves 4.5 times from 0 to 70 C.
-     - Row pm_reset_loop_zero at 0 and 70 C at every corner (bench loop). It is met at tt and ff and has no figure at ss yet.
+     - The zero of H and G0 come from pseudo-resistors biased from one current, so their ratio is fixed by device sizes. R1 is a pfet whose gate comes from a chain of units fed from the same nanoampere line as the transdiodes, and its conductance moves 4.5 times from 0 to 70 C on the reset loop's own testbench at tt (schematic).
+     - Row pm_reset_loop_zero at 0 and 70 C at every corner (bench loop). It is met at tt and ff in the CI run of commit e5dbf24 (schematic) and has no figure at ss yet.
    * - DR2
      - At ss, 1.7 V and 0 C, the default gmin of 1 pS across a junction on H's summing node adds about 0.9 pA, which moves vint by volts through R1 and saturates A1.
      - high
      - No junction with DC bias across it on that node, gmin = 1e-15 in the simulator options with its reason beside it. R1's n-well sits on x, the reducer's input node, which a buffer holds at vref.
-     - Every bench prints vint_err_mv, and the project's rows op_* hold vint within 50 mV of vref at every corner. They are met at tt and ff.
+     - Every bench prints vint_err_mv, and the project's rows op_* hold vint within 50 mV of vref at every corner. They are met at tt and ff in the CI run of commit e5dbf24 (schematic).
    * - DR3
      - A DC step of a few hundred picoamperes saturates A1, and the linear loop alone takes seconds to bring it back. Every bench starts from the operating point, so no row sees it.
      - medium
@@ -30,7 +30,7 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - DR4
      - A pfet_01v8 pair in A2 has no tail headroom at vcm = vdd/2 at ss, 1.7 V and 0 C. An nfet_01v8 pair would need about 2,500 um2 per device for flicker noise.
      - medium
-     - A2's input pair is pfet_01v8_lvt, which keeps 0.235 V across its tail there on the differentiator's own testbench.
+     - A2's input pair is pfet_01v8_lvt, which keeps 0.235 V across its tail there on the differentiator's own testbench (bench/blocks/differentiator_ac.sp, schematic).
      - Rows pm_differentiator and input_noise at ss and 0 C (benches stab and noise), which have no figure at ss yet.
    * - DR5
      - A read frame, or a frame one clock short or long, rewrites the code and moves the gain by up to 25%. sdo is unknown after reset.

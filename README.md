@@ -42,7 +42,7 @@ Every cell is still a schematic. None is drawn yet.
 
 ## Results
 
-Every figure below is from the schematic, from one whole `signoff run signoff/cortia.toml`, and is the worst over the corners and temperatures that the row names. The ss corner (1.7 V, res and cap high) gives no figure yet, because ngspice finds no operating point of the whole channel there, so the ss column is empty and every row stands in signoff/pending. The blocks converge at ss on their own testbenches.
+Every figure below is from the schematic, from the whole `signoff run signoff/cortia.toml` that `bash .ci/run` made on a clean clone of commit e5dbf24, and is the worst over the corners and temperatures that the row names. The ss corner (1.7 V, res and cap high) gives no figure yet, because ngspice finds no operating point of the whole channel there, so the ss column is empty and every row stands in signoff/pending. The blocks converge at ss on their own testbenches.
 
 | Row | Limit | tt (0 and 70 C) | ff (1.9 V, 0 and 70 C) | ss |
 |---|---|---|---|---|
