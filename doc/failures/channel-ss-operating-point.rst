@@ -5,4 +5,4 @@ At the ss corner (1.7 V, res and cap high) ngspice finds no operating point of t
 
 The testbenches start from generated nodesets (bench/make_nodeset.py), fitted over the corners and the +-5 nA inputs, which are enough at tt and ff. At ss the cause is not found yet, and every row there stands in signoff/pending with this reason.
 
-A related false state was seen at tt and 70 C in one mismatch sample and at ss and 70 C in the noise testbench. Gmin stepping completes, but vint sits 0.8 to 0.95 V away from vref with the reset loop at a rail. The op_* rows and vint_err_mv catch it, and it stands in signoff/pending as well.
+A related false state was seen in the CI run of commit e5dbf24 (schematic), at tt and 70 C in one mismatch sample of the trim testbench and at ss and 70 C in the noise testbench. Gmin stepping completes, but vint sits 0.8 to 0.95 V away from vref with the reset loop at a rail. The op_* rows and vint_err_mv catch it, and it stands in signoff/pending as well.
