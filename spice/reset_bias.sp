@@ -3,7 +3,7 @@
 * microamp mirrors
 xmb_ref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA from the bias block
 xmb_amp ih ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1 uA to h_amp
-xmb_na pt ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 23 nA, above its w/l ratio because w=0.42 sits in a narrow bin
+xmb_na pt ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 23 nA
 
 * nanoamp lines of w=2 l=4 units, about 5 nA each. Widths are never scaled here
 * because the kit's width bins move subthreshold current by 20% or more.
