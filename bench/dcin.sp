@@ -9,6 +9,8 @@ cortia dcin: transimpedance at 10 kHz against dc input current
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
+* dc input in units of 5 nA, set by alterparam below
+.param dc_side=0
 iin 0 iin dc {dc_side*5n} ac 1
 cs iin 0 2p
 cl out 0 5p
@@ -28,7 +30,6 @@ let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
 ac lin 1 10k 10k
 let z_zero = mag(v(out))
 
-* each dc input restarts from its own nodeset
 alterparam dc_side = 1
 reset
 op

@@ -1,9 +1,5 @@
 cortia loop: loop gain of the dc reset loop at 0, +5 and -5 nA
-.include $ROOT/spice/bias.sp
-.include $ROOT/spice/integrator.sp
-.include $ROOT/spice/reset_loop.sp
-.include $ROOT/spice/differentiator.sp
-.include $ROOT/bench/opened_nodeset.sp
+.include $ROOT/spice/cortia_channel.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts
@@ -11,6 +7,9 @@ cortia loop: loop gain of the dc reset loop at 0, +5 and -5 nA
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
+
+* dc input in units of 5 nA, set by alterparam below
+.param dc_side=0
 iin 0 iin dc {dc_side*5n}
 cs iin 0 2p
 cl out 0 5p
@@ -20,38 +19,22 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-* the channel, built from its sub-blocks so that the reset loop can be opened at vh.
+* cortia_channel with the reset loop opened between the reset_loop cell's output and the
+* integrator's input, so that both drawn cells and the recovery path are inside the loop.
 * the injection sources are 0 V and 0 A, so the operating point is the channel's own.
-* ci, rd and cfd repeat the sizes of the integrator and differentiator cells.
 xbias iref vcmi vref vcm ib_int ib_diff ib_reset vdd 0 bias
+xint iin vint vcmi ib_int vdd 0 integrator
+xreset vint ret vref ib_reset vdd 0 reset_loop
+xdiff vint out vcm d4 d3 d2 d1 d0 ib_diff vdd 0 differentiator
+vinj_r ret iin dc 0 ac 0
+iinj_r 0 iin dc 0 ac 0
 
-* integrator
-xota iin vcmi vint ib_int vdd 0 a1_ota
-xci vint iin sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-cw_iin iin 0 20f
-cw_vint vint 0 10f
-
-* reset loop, opened between h and the return path
-xrbias ib_reset x vgr ih pt nt vdd 0 reset_bias
-xhamp hsum vref vh ih vdd 0 h_amp
-xhnet vint hsum vh vgr x 0 h_net
-vinj_r vh ret_in dc 0 ac 0
-iinj_r 0 ret_in dc 0 ac 0
-xret ret_in iin vref x ib_reset pt nt vdd 0 reset_return
-cw_vh vh 0 10f
-
-* differentiator
-xbank vint dsum d4 d3 d2 d1 d0 vdd 0 cd_bank
-xa2 dsum vcm out ib_diff vdd 0 a2_opamp
-xrd dsum out 0 sky130_fd_pr__res_high_po w=1.41 l=107.2
-xcfd dsum out sky130_fd_pr__cap_mim_m3_1 w=41.38 l=41.38
-cw_dsum dsum 0 20f
-
-
-* channel wire loads
+* wire loads of cortia_channel
 cw1 vint 0 30f
 cw2 iin 0 20f
 cw3 out 0 20f
+
+.nodeset v(vint)={vdd/2} v(vref)={vdd/2} v(vcm)={vdd/2} v(vcmi)={vdd/2-0.4}
 
 .control
 * each dc input: voltage injected, then current injected, then
@@ -60,7 +43,7 @@ op
 let err_zero = (v(vint) - v(vref))*1000
 alter @vinj_r[acmag] = 1
 ac dec 20 1m 100k
-let tv = -v(vh)/v(ret_in)
+let tv = -v(ret)/v(iin)
 alter @vinj_r[acmag] = 0
 alter @iinj_r[acmag] = 1
 ac dec 20 1m 100k
@@ -81,7 +64,7 @@ op
 let err_pos = (v(vint) - v(vref))*1000
 alter @vinj_r[acmag] = 1
 ac dec 20 1m 100k
-let tv = -v(vh)/v(ret_in)
+let tv = -v(ret)/v(iin)
 alter @vinj_r[acmag] = 0
 alter @iinj_r[acmag] = 1
 ac dec 20 1m 100k
@@ -107,7 +90,7 @@ echo "vint_err_neg_mv = $&err_neg"
 echo "vint_offset_mv = $&offset"
 alter @vinj_r[acmag] = 1
 ac dec 20 1m 100k
-let tv = -v(vh)/v(ret_in)
+let tv = -v(ret)/v(iin)
 alter @vinj_r[acmag] = 0
 alter @iinj_r[acmag] = 1
 ac dec 20 1m 100k

@@ -3,7 +3,6 @@ cortia stab: loop gains of A1, A2 and H's amplifier by double injection
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/reset_loop.sp
 .include $ROOT/spice/differentiator.sp
-.include $ROOT/bench/opened_nodeset.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts
@@ -55,6 +54,8 @@ cw_dsum dsum 0 20f
 cw1 vint 0 30f
 cw2 iin 0 20f
 cw3 out 0 20f
+
+.nodeset v(vint)={vdd/2} v(vref)={vdd/2} v(vcm)={vdd/2} v(vcmi)={vdd/2-0.4}
 
 .control
 op

@@ -9,7 +9,9 @@ cortia tran: whole channel in transient, 1 nA at 10 kHz on 2 nA dc
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
-iin 0 iin dc 2n sin(2n 1n 10k)
+* the tone's amplitude ramps up over two whole periods, because a sine that starts at
+* zero phase leaves the mean of vint off vref by i/(w ci)
+bin 0 iin i = 2n + 1n*min(time/0.2m, 1)*sin(2*pi*10k*time)
 cs iin 0 2p
 cl out 0 5p
 
@@ -29,9 +31,9 @@ let vint_offset = abs(vint_err)
 echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
 
-* two periods to settle, then three whole periods on a uniform grid
-tran 0.2u 0.5m 0.2m 0.2u
-linearize out vdd#branch
+* ramp, one period to settle, then three whole periods on a uniform grid
+tran 0.2u 0.6m 0.3m 0.2u
+linearize out xdut.vint xdut.vref vdd#branch
 let phase = 2*pi*1e4*time
 let swing = v(out) - mean(v(out))
 let in_phase = 2*mean(swing*sin(phase))
@@ -42,5 +44,7 @@ let out_dc = mean(v(out))
 echo "zt_mohm = $&zt_mohm"
 echo "idd_ma = $&idd_ma"
 echo "out_dc_v = $&out_dc"
+let vint_mean = (mean(v(xdut.vint)) - mean(v(xdut.vref)))*1000
+echo "vint_mean_mv = $&vint_mean"
 .endc
 .end

@@ -147,8 +147,10 @@ def main():
     if run.returncode != 0:
         fail(f"ngspice exited with {run.returncode}, see trim_run.log")
     for line in log.splitlines():
-        # a failed operating point goes on silently as a transient one, so that counts as a failure too
-        if re.search(r"\berror\b|singular|timestep too small|transient op|could not be simulated", line, re.I):
+        # a failed operating point goes on silently as a transient one, and a nodeset on a missing
+        # node is dropped with a warning, so both count as failures too
+        if re.search(r"\berror\b|singular|timestep too small|transient op|could not be simulated"
+                     r"|nodeset on non-existent node", line, re.I):
             fail(f"ngspice: {line.strip()}, see trim_run.log")
 
     values = figures(log)
@@ -166,10 +168,15 @@ def main():
 
     signed = (number["zt_trimmed_ohm"] / 1e6 - 1) * 100
     untrimmed = (number["zt_untrimmed_ohm"] / 1e6 - 1) * 100
+    offsets = [abs(number["vint_err_mv"])]
     for code in SWEEP_CODES:
-        print(f"vint_err_trim_{code}_mv = {values.get(f'vint_err_trim_{code}_mv', 'nan')}")
+        name = f"vint_err_trim_{code}_mv"
+        if name not in values:
+            fail(f"no {name} in the ngspice log")
+        offsets.append(abs(float(values[name])))
+        print(f"{name} = {values[name]}")
     print(f"vint_err_mv = {number['vint_err_mv']:.4g}")
-    print(f"vint_offset_mv = {abs(number['vint_err_mv']):.4g}")
+    print(f"vint_offset_mv = {max(offsets):.4g}")
     print(f"code = {int(number['code'])}")
     print(f"clamped = {int(number['clamped'])}")
     print(f"zt_untrimmed_mohm = {number['zt_untrimmed_ohm'] / 1e6:.5f}")

@@ -33,7 +33,7 @@ def size_of(path, instance):
     raise AssertionError(f"{instance} not in {path.name}")
 
 
-@pytest.mark.parametrize("bench", ["stab.sp", "loop.sp"])
+@pytest.mark.parametrize("bench", ["stab.sp"])
 @pytest.mark.parametrize("cell, instance, copy", [
     ("integrator.sp", "xci", "xci"),
     ("differentiator.sp", "xrd", "xrd"),
