@@ -4,8 +4,12 @@ BENCHES := ac dcin noise stab loop tran trim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+CELLS := integrator
 
-.PHONY: typical test signoff pending clean
+.PHONY: typical test signoff pending clean layout picture
 
 typical: $(VENV)/done
 	@for bench in $(BENCHES); do signoff sim signoff/cortia.toml $$bench --corner tt || exit 1; done
@@ -13,7 +17,7 @@ typical: $(VENV)/done
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/done
+signoff: $(VENV)/done layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config -v || status=1; done; exit $$status
 
 pending:
@@ -26,6 +30,17 @@ $(VENV)/done: requirements.txt
 
 clean:
 	rm -rf build spec
+
+# drawn cells, each from its own Magic script
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -5 build/layout/$*.log; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/integrator.gds doc/integrator_layout.png
 
 BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_ac differentiator_stab differentiator_noise differentiator_tg reset_op reset_loop_pm reset_hamp_pm reset_noise
 

@@ -40,15 +40,4 @@ xmp_casc2 out pcas top2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11
 xmp_top1 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xmp_top2 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
-* estimated wire loads
-cw_tail tail vss 20f
-cw_fold1 fold1 vss 20f
-cw_fold2 fold2 vss 20f
-cw_mirror mirror vss 10f
-cw_top1 top1 vss 5f
-cw_top2 top2 vss 5f
-cw_pbias pbias vss 5f
-cw_ncas ncas vss 5f
-cw_pcas pcas vss 5f
-cw_ibias ibias vss 10f
 .ends a1_ota

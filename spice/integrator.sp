@@ -4,8 +4,4 @@
 xota iin vcmi vint ibias vdd vss a1_ota
 * 0.5 pf, 15.8 um square once the pdk adds its edge bias
 xci vint iin sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-
-* estimated wire loads
-cw_iin iin vss 20f
-cw_vint vint vss 10f
 .ends integrator
