@@ -2,12 +2,14 @@
 """Writes bench/channel_nodeset.sp and bench/opened_nodeset.sp from solved operating points.
 
 Each node is fitted as a + b*vdd with b of 0, 1/2 or 1 over the corners, plus a shift
-for +-5 nA of dc input, from the opdump bench run through signoff sim.
+for +-5 nA of dc input, from the opdump bench run through signoff sim on the schematics.
+The channel's file leaves out the inner nodes of drawn cells, which extraction renames.
 """
 
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,7 +37,8 @@ OPENED = [
 
 def solve(corner, side):
     run = subprocess.run(
-        ["signoff", "sim", "signoff/cortia.toml", "opdump", "--corner", corner, "--at", f"dc_side={side}"],
+        ["signoff", "sim", "signoff/cortia.toml", "opdump", "--corner", corner, "--at", f"dc_side={side}",
+         "--schematic"],
         cwd=ROOT, capture_output=True, text=True,
     )
     folder = RUNS / f"{corner}_dc_side_{float(side)}"
@@ -74,6 +77,17 @@ def expression(slope, offset, shift):
     return "{" + "".join(terms) + "}" if len(terms) > 1 or slope else terms[0]
 
 
+def drawn_instances():
+    config = tomllib.loads((ROOT / "signoff" / "cortia.toml").read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    prefixes = []
+    for line in (ROOT / "spice" / "cortia_channel.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in drawn:
+            prefixes.append(f"xdut.{words[0]}.")
+    return tuple(prefixes)
+
+
 def opened_name(node):
     for channel, flat in OPENED:
         if node.startswith(channel):
@@ -95,6 +109,7 @@ def main():
     positive = solve("tt", 1)
     negative = solve("tt", -1)
 
+    drawn = drawn_instances()
     channel_lines, opened_lines = [], []
     for node in sorted(base["tt"]):
         if not all(node in base[corner] for corner in CORNERS):
@@ -102,7 +117,8 @@ def main():
         slope, offset = fit([(CORNERS[corner], base[corner][node]) for corner in CORNERS])
         shift = (positive.get(node, 0) - negative.get(node, 0)) / 2
         value = expression(slope, offset, shift)
-        channel_lines.append(f".nodeset v({node})={value}")
+        if not node.startswith(drawn):
+            channel_lines.append(f".nodeset v({node})={value}")
         flat = opened_name(node)
         if flat:
             opened_lines.append(f".nodeset v({flat})={value}")
