@@ -28,7 +28,7 @@ The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts th
 | bias | mirrors of the 10 uA reference current and the filtered references vcmi, vref and vcm | spice/bias.sp |
 | cortia_channel | the level above the four cells, included by the testbenches | spice/cortia_channel.sp |
 
-Every cell is still a schematic. None is drawn yet.
+The integrator is drawn in Magic from the PDK's device generators, with its input pair in common centroid, and passes DRC and LVS (Integrator layout, section Sign-off). The channel's testbenches simulate it extracted. The other cells are still schematics.
 
 ## Ports
 
@@ -77,7 +77,7 @@ make typical
 make test
 ```
 
-Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make signoff` runs the whole sign-off, `make blocks` runs each block's own testbenches at the typical corner, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
+Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make layout` draws the drawn cells into build/layout, `make signoff` draws them and runs the whole sign-off, `make blocks` runs each block's own testbenches at the typical corner, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
 
 ## Trim
 
@@ -90,6 +90,7 @@ The production trim measures the gain around 10 kHz at codes 8 and 24 at 27 C an
 | spice | the cells and their sub-blocks, one subcircuit a file |
 | bench | the channel's testbenches, and in bench/blocks the blocks' own |
 | trim | the production trim procedure |
-| tests | tests of the trim procedure and of the netlists, with their inputs in tests/cases |
+| layout | the Magic scripts that draw the cells, and the script that renders their pictures |
+| tests | tests of the trim procedure and of the netlists, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configuration, the specification's limits and the pending list |
-| doc | the design review and the notes on design failures |
+| doc | the design review, the notes on design failures and the layout notes |
