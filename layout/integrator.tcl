@@ -95,7 +95,7 @@ proc device {name type w l nf x ytop} {
 # diffusion, gate tracks above the gate contacts. Even stripes of a
 # device go to its first net, odd stripes to its second.
 proc row {ybottom devices tracks gates {gap 1.0}} {
-    global row_x trunk_x taps track_end
+    global row_x trunk_x taps
     set height 0
     foreach device $devices {
         lassign $device name type w
@@ -149,8 +149,8 @@ proc row {ybottom devices tracks gates {gap 1.0}} {
     return [list [expr {$gatetop + 0.3}] [array get y]]
 }
 
-# fold sinks and their references, 44:1
-# every row has a tap strip on each side, so that no diffusion lies 15 um from a tap
+# fold sinks, four rows of two halves in alternating order.
+# a tap strip runs between rows, so that no diffusion lies 15 um from a tap.
 set ring_bottom 0.0
 set nmos_right 206.0
 set y [expr {$ring_bottom + 1.6}]
