@@ -47,3 +47,8 @@ BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_a
 .PHONY: blocks
 blocks:
 	@for bench in $(BLOCK_BENCHES); do signoff sim signoff/cortia.toml $$bench --corner tt || exit 1; done
+
+# the crossings of the specification's ranges, run once and recorded, not in CI
+.PHONY: crossings
+crossings: $(VENV)/done layout
+	signoff run crossings/crossings.toml -v
