@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-CELLS := integrator
+CELLS := integrator reset_loop
 
 .PHONY: typical test signoff pending clean layout picture
 

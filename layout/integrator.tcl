@@ -1,5 +1,6 @@
 set cell integrator
 set build build/layout/$cell
+source layout/common.tcl
 file mkdir $build
 foreach old [glob -nocomplain $build/*.mag $build.gds] {file delete $old}
 cd $build
@@ -10,144 +11,8 @@ box values 0 0 0 0
 load $cell
 catch {cellname delete (UNNAMED)}
 
-# geometry, in um on the 5 nm grid
-proc grid {v} {return [expr {round($v*200)}]}
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-proc square {layer x y half} {
-    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
-}
-proc via1 {x y} {
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    square via1 $x $y 0.13
-}
-proc via2 {x y} {square via2 $x $y 0.14}
-proc via3 {x y} {square via3 $x $y 0.16}
-
-# tap strips and rings, 0.6 um wide, contacted up to metal1
-proc tap {type a b c d} {
-    rect ${type}sd $a $b $c $d
-    rect locali $a $b $c $d
-    rect metal1 [expr {$a+0.05}] [expr {$b+0.05}] [expr {$c-0.05}] [expr {$d-0.05}]
-    if {$c - $a > $d - $b} {
-        set y [expr {($b+$d)/2.0}]
-        set contact [list [expr {$a+0.3}] [expr {$y-0.085}] [expr {$c-0.3}] [expr {$y+0.085}]]
-    } else {
-        set x [expr {($a+$c)/2.0}]
-        set contact [list [expr {$x-0.085}] [expr {$b+0.3}] [expr {$x+0.085}] [expr {$d-0.3}]]
-    }
-    rect ${type}sc {*}$contact
-    rect mcon {*}$contact
-}
-proc ring {type x1 y1 x2 y2} {
-    tap $type $x1 $y1 $x2 [expr {$y1+0.6}]
-    tap $type $x1 [expr {$y2-0.6}] $x2 $y2
-    tap $type $x1 $y1 [expr {$x1+0.6}] $y2
-    tap $type [expr {$x2-0.6}] $y1 $x2 $y2
-}
-
 # one vertical metal3 trunk per net in the channel on the left
-set trunk_pitch 1.2
-set trunk_nets {vss ibias fold1 fold2 pbias pcas ncas mirror vint tail iin vcmi vdd}
-set i 0
-foreach net $trunk_nets {
-    set trunk_x($net) [expr {0.8 + $i*$trunk_pitch}]
-    set taps($net) {}
-    set ends($net) {}
-    incr i
-}
-set ring_x [expr {0.8 + $i*$trunk_pitch + 0.6}]
-set row_x [expr {$ring_x + 1.8}]
-
-# a generated device has its bounding box's lower left corner at the box.
-# with topc 1 botc 0 and guard 0 its offsets from that box are fixed:
-# nfet 0.13 um of poly below the diffusion and 0.44 above, pfet 0.31 and
-# 0.5 of n-well, which also overhangs the diffusion by 0.18 at the sides.
-proc device {name type w l nf x ytop} {
-    set pmos [string match p* $type]
-    set edge [expr {$pmos ? 0.18 : 0.0}]
-    set height [expr {$w + ($pmos ? 0.81 : 0.57)}]
-    set pitch [expr {$l + 0.29}]
-    set width [expr {$nf*$pitch + 0.29 + 2*$edge}]
-    box values [grid $x] [grid [expr {$ytop-$height}]] [grid $x] [grid [expr {$ytop-$height}]]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf \
-        guard 0 topc 1 botc 0 full_metal 1
-    select cell $name
-    set placed [box values]
-    set expected [list [grid $x] [grid [expr {$ytop-$height}]] \
-        [grid [expr {$x+$width}]] [grid $ytop]]
-    if {$placed ne $expected} {error "$name placed at $placed, not $expected"}
-    select clear
-    set stripes {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend stripes [expr {$x + $edge + 0.145 + $i*$pitch}]
-    }
-    set difftop [expr {$ytop - ($pmos ? 0.5 : 0.44)}]
-    return [dict create stripes $stripes width $width difftop $difftop \
-        diffbottom [expr {$difftop - $w}] \
-        padbottom [expr {$ytop - ($pmos ? 0.295 : 0.28)}]]
-}
-
-# a row of devices with their tops aligned. Each net of the row has a
-# metal2 track along the whole row: source and drain tracks over the
-# diffusion, gate tracks above the gate contacts. Even stripes of a
-# device go to its first net, odd stripes to its second.
-proc row {ybottom devices tracks gates {gap 1.0}} {
-    global row_x trunk_x taps
-    set height 0
-    foreach device $devices {
-        lassign $device name type w
-        set pmos [string match p* $type]
-        set height [expr {max($height, $w + ($pmos ? 0.81 : 0.57))}]
-    }
-    set ytop [expr {$ybottom + $height}]
-    set difftop [expr {$ytop - ($pmos ? 0.5 : 0.44)}]
-    set k 0
-    foreach net $tracks {
-        set y($net) [expr {$difftop - 0.35 - $k*0.7}]
-        incr k
-    }
-    set lowest [expr {$difftop - 0.35 - ($k-1)*0.7 - 0.3}]
-    if {$lowest < $ybottom} {error "row at $ybottom: $k tracks do not fit"}
-    set k 0
-    foreach net $gates {
-        set g($net) [expr {$ytop + 0.45 + $k*0.7}]
-        incr k
-    }
-    set gatetop [expr {$ytop + 0.45 + ($k-1)*0.7 + 0.2}]
-
-    set x $row_x
-    foreach device $devices {
-        lassign $device name type w l nf even odd gate
-        set geometry [device $name $type $w $l $nf $x $ytop]
-        set stripes [dict get $geometry stripes]
-        set i 0
-        foreach sx $stripes {
-            set net [expr {$i % 2 ? $odd : $even}]
-            if {$lowest < [dict get $geometry diffbottom]} {
-                rect metal1 [expr {$sx-0.115}] $lowest [expr {$sx+0.115}] [dict get $geometry diffbottom]
-            }
-            via1 $sx $y($net)
-            incr i
-        }
-        rect metal1 [expr {[lindex $stripes 0]+0.165}] [dict get $geometry padbottom] \
-            [expr {[lindex $stripes end]-0.165}] [expr {$g($gate)+0.2}]
-        foreach left [lrange $stripes 0 end-1] right [lrange $stripes 1 end] {
-            via1 [expr {($left+$right)/2.0}] $g($gate)
-        }
-        set x [expr {$x + [dict get $geometry width] + $gap}]
-    }
-    set end [expr {$x - $gap + 0.3}]
-
-    foreach net [concat $tracks $gates] yy [concat [lmap n $tracks {set y($n)}] [lmap n $gates {set g($n)}]] {
-        set start [expr {[info exists trunk_x($net)] ? $trunk_x($net) - 0.5 : $row_x - 0.3}]
-        rect metal2 $start [expr {$yy-0.2}] $end [expr {$yy+0.2}]
-        if {[info exists trunk_x($net)]} {lappend taps($net) $yy}
-    }
-    return [list [expr {$gatetop + 0.3}] [array get y]]
-}
+channel {vss ibias fold1 fold2 pbias pcas ncas mirror vint tail iin vcmi vdd}
 
 # fold sinks, four rows of two halves in alternating order.
 # a tap strip runs between rows, so that no diffusion lies 15 um from a tap.
@@ -250,28 +115,6 @@ rect metal4 [expr {$trunk_x(iin)-0.5}] [expr {$bottom_y-0.5}] [expr {$cap_x+17.4
 lappend ends(iin) $bottom_y
 foreach net {vint iin} yy [list $plate_y $bottom_y] {via3 $trunk_x($net) $yy}
 
-# trunks
-foreach net $trunk_nets {
-    set ys [lsort -real [concat $taps($net) $ends($net)]]
-    set x $trunk_x($net)
-    rect metal3 [expr {$x-0.3}] [expr {[lindex $ys 0]-0.5}] [expr {$x+0.3}] [expr {[lindex $ys end]+0.5}]
-    foreach yy $taps($net) {via2 $x $yy}
-    set bottom($net) [lindex $ys 0]
-}
-
-# ports
-set number 1
-foreach net {iin vint vcmi ibias vdd vss} {
-    set x $trunk_x($net)
-    box values [grid [expr {$x-0.3}]] [grid [expr {$bottom($net)-0.5}]] \
-        [grid [expr {$x+0.3}]] [grid [expr {$bottom($net)-0.1}]]
-    label $net c metal3
-    port make $number
-    incr number
-}
-
-select top cell
-writeall force
-save $cell
-gds write ../$cell.gds
-quit -noprompt
+trunks
+ports {iin vint vcmi ibias vdd vss}
+finish $cell

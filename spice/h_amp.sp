@@ -17,11 +17,4 @@ xm_src out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * miller compensation
 xrz d2 cz vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kOhm, zero moved past the crossover
 xcc cz out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF for 1.7 MHz crossover
-
-* estimated wire loads
-cw_tail tail vss 5f
-cw_d1 d1 vss 5f
-cw_d2 d2 vss 10f
-cw_cz cz vss 5f
-cw_ibias ibias vss 5f
 .ends h_amp

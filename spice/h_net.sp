@@ -8,8 +8,4 @@ xc2 sum fb sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ 6.8 pF
 * so the junction on sum has no dc bias across it and its leakage conductance (several pS
 * at 70 C) shunts the virtual ground instead of bridging vin and sum.
 xr1 sum vgr vin well sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-cw_sum sum vss 5f
-cw_vin vin vss 5f
 .ends h_net

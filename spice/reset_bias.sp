@@ -81,14 +81,4 @@ xe5 vgr vgr p4 p4 sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xe6 vgr vgr p4 p4 sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe7 vgr vgr p4 p4 sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe8 vgr vgr p4 p4 sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-cw_ibias ibias vss 5f
-cw_pt pt vss 10f
-cw_nt nt vss 10f
-cw_p1 p1 vss 10f
-cw_p2 p2 vss 5f
-cw_p3 p3 vss 5f
-cw_p4 p4 vss 5f
-cw_vgr vgr vss 5f
 .ends reset_bias

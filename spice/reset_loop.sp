@@ -9,7 +9,4 @@ xbias ibias x vgr ih pt nt vdd vss reset_bias
 xamp sum vref vh ih vdd vss h_amp
 xnet vint sum vh vgr x vss h_net
 xret vh iin vref x ibias pt nt vdd vss reset_return
-
-* estimated wire load
-cw_vh vh vss 10f
 .ends reset_loop

@@ -94,16 +94,4 @@ xmp22 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 xmp23 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp24 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_out iin dp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 nA standing at the output
-
-* estimated wire loads
-cw_x x vss 20f
-cw_ga ga vss 5f
-cw_gb gb vss 5f
-cw_vb vb vss 5f
-cw_o1 o1 vss 5f
-cw_tail tail vss 5f
-cw_gnf gnf vss 5f
-cw_gpf gpf vss 5f
-cw_dn dn vss 20f
-cw_dp dp vss 20f
 .ends reset_return

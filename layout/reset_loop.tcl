@@ -1,0 +1,185 @@
+set cell reset_loop
+set build build/layout/$cell
+source layout/common.tcl
+file mkdir $build
+foreach old [glob -nocomplain $build/*.mag $build.gds] {file delete $old}
+cd $build
+drc off
+units internal
+snap internal
+box values 0 0 0 0
+load $cell
+catch {cellname delete (UNNAMED)}
+
+# h's summing node has its trunk between vss and vref, away from vint,
+# because any capacitance from sum to vint adds to the 34 fF of c1
+channel {vdd ibias ih pt nt p1 p2 p3 p4 vgr x ga gb gnf gpf dn dp iin htail d1 d2 o1 vb vh vint vss sum vref}
+
+# 24:1 reducer, five rows of five units with the output unit in the middle
+# and a shorted dummy at each end of a row
+proc reducer {polarity rail diode} {
+    set type [expr {$polarity eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    set rows {}
+    set unit 1
+    for {set line 0} {$line < 5} {incr line} {
+        set devices [list [list xdm${polarity}_${line}l $type 1 2 1 $rail $rail $rail]]
+        for {set column 0} {$column < 5} {incr column} {
+            if {$line == 2 && $column == 2} {
+                lappend devices [list xm${polarity}_out $type 1 2 1 iin $rail $diode]
+            } else {
+                lappend devices [list xm$polarity$unit $type 1 2 1 $diode $rail $diode]
+                incr unit
+            }
+        }
+        lappend devices [list xdm${polarity}_${line}r $type 1 2 1 $rail $rail $rail]
+        set tracks [expr {$line == 2 ? [list $rail $diode iin] : [list $rail $diode]}]
+        lappend rows [list $devices $tracks [list $diode $rail] 0.6]
+    }
+    return $rows
+}
+
+# nmos in the substrate: bias mirrors, series sinks, amplifiers, transdiodes, reducer
+set right {}
+lassign [region p vss 0.0 [concat {
+    {{
+        {xmb_ref nfet_01v8 5 2 1 ibias vss ibias}
+        {xmb_amp nfet_01v8 2.5 2 1 ih vss ibias}
+        {xmb_na nfet_01v8 0.5 20 1 pt vss ibias}
+        {xmn_nt nfet_01v8 2 4 4 vss nt nt}
+        {xsa nfet_01v8 2 4 1 p1 vss nt}
+    } {vss ibias ih pt nt p1} {ibias nt}}
+    {{
+        {xsc nfet_01v8 2 4 8 p3 vss nt ends}
+        {xse nfet_01v8 2 4 8 vgr vss nt ends}
+        {xsx nfet_01v8 2 4 4 vss x nt}
+        {xs_bot nfet_01v8 2 4 1 gpf vss nt}
+    } {vss p3 vgr x gpf} {nt}}
+    {{
+        {xm_ld1 nfet_01v8 4 4 1 d1 vss d1}
+        {xm_ld2 nfet_01v8 4 4 1 d2 vss d1}
+        {xm_out nfet_01v8 8 2 1 vh vss d2}
+        {xa_tail nfet_01v8 1.25 2 1 rtail vss ibias}
+        {xa_in1 nfet_01v8 8 4 1 o1 rtail vref}
+        {xa_in2 nfet_01v8 8 4 1 vb rtail x}
+    } {vss d1 d2 vh rtail o1 vb} {vref x d1 d2 ibias}}
+    {{
+        {xta nfet_01v8_lvt 1 1 1 vh x ga}
+        {xtb nfet_01v8_lvt 1 1 1 x vh gb}
+        {xra nfet_01v8_lvt 1 1 4 vh ga ga}
+        {xrb nfet_01v8_lvt 1 1 4 x gb gb}
+        {xd_n nfet_01v8_lvt 2 1 1 vb gnf gnf}
+        {xf_n nfet_01v8_lvt 2 1 1 x dp gnf}
+    } {vss vh x ga gb vb gnf dp} {ga gb gnf}}
+} [reducer n vss dn]]] top edge
+lappend right $edge
+
+# pmos on vdd: nanoamp sources, h's bias and output, buffer loads, reducer
+lassign [region n vdd [expr {$top + 2.0}] [concat {
+    {{
+        {xmp_na pfet_01v8 2 4 4 vdd pt pt}
+        {xmp_nt pfet_01v8 2 4 4 vdd nt pt}
+        {xsa_x pfet_01v8 2 4 1 x vdd pt}
+        {xsb pfet_01v8 2 4 1 p2 vdd pt}
+        {xsd pfet_01v8 2 4 1 p4 vdd pt}
+        {xsa_r pfet_01v8 2 4 4 vdd ga pt}
+        {xsb_r pfet_01v8 2 4 4 vdd gb pt}
+        {xs_top pfet_01v8 2 4 1 gnf vdd pt}
+    } {vdd pt nt x p2 p4 ga gb gnf} {pt}}
+    {{
+        {xm_ref pfet_01v8 2 1 1 ih vdd ih}
+        {xm_tail pfet_01v8 4 1 1 htail vdd ih}
+        {xm_src pfet_01v8 8 1 1 vh vdd ih}
+        {xa_ld1 pfet_01v8 2 2 1 o1 vdd o1}
+        {xa_ld2 pfet_01v8 2 2 1 vb vdd o1}
+    } {vdd ih htail vh o1 vb} {ih o1}}
+} [reducer p vdd dp]]] top edge
+lappend right $edge
+
+# wells on x: the r1 gate's diode units, then r1 and the class-ab pmos follower.
+# r1 has its own short row, so that its vint and sum tracks stay short.
+lassign [region n x [expr {$top + 2.0}] {
+    {{{xa pfet_01v8 2 2 16 x p1 p1}} {x p1} {p1}}
+    {{
+        {xr1 pfet_01v8 2 2 1 vint sum vgr}
+        {xf_p pfet_01v8_lvt 2 1 1 x dn gpf}
+    } {x vint dn sum} {vgr gpf} 2.0}
+}] top edge
+lappend right $edge
+
+# h's input pair on its tail, in abba order
+lassign [region n htail [expr {$top + 2.0}] {
+    {{
+        {xm_in1a pfet_01v8_lvt 5 1 1 d1 htail sum}
+        {xm_in2a pfet_01v8_lvt 5 1 1 d2 htail vref}
+        {xm_in2b pfet_01v8_lvt 5 1 1 d2 htail vref}
+        {xm_in1b pfet_01v8_lvt 5 1 1 d1 htail sum}
+    } {htail d1 d2} {sum vref}}
+}] top edge
+lappend right $edge
+
+# r1 gate chain: units b and c on p2, d and e on p4, the buffer's diode on vb
+foreach {net line} {
+    p2 {{{xb pfet_01v8 2 2 1 p2 vss p1} {xc pfet_01v8 2 2 8 p2 p3 p3}} {p2 vss p3} {p1 p3}}
+    p4 {{{xd pfet_01v8 2 2 1 p4 vss p3} {xe pfet_01v8 2 2 8 p4 vgr vgr}} {p4 vss vgr} {p3 vgr}}
+    vb {{{xd_p pfet_01v8_lvt 2 1 1 vb gpf gpf}} {vb gpf} {gpf}}
+} {
+    lassign [region n $net [expr {$top + 2.0}] [list $line]] top edge
+    lappend right $edge
+}
+set cell_top $top
+
+# capacitors in a column right of the wells. Each plate reaches its trunk
+# on metal4: the top plate from the left edge, the bottom plate from its
+# strip on the right over the capacitor's upper edge.
+proc route {net y x} {
+    global trunk_x ends
+    rect metal4 [expr {$trunk_x($net)-0.5}] [expr {$y-0.5}] $x [expr {$y+0.5}]
+    via3 $trunk_x($net) $y
+    lappend ends($net) $y
+}
+proc mim {name w x y top bottom} {
+    generate $name $x $y cap_mim_m3_1 w $w l $w
+    set width [expr {$w + 1.86}]
+    set above [expr {$y + $w + 0.4 + 1.0}]
+    if {$top ne ""} {route $top [expr {$y + $w/2.0 + 0.2}] [expr {$x + 1.0}]}
+    rect metal4 [expr {$x+$width-0.5}] [expr {$y+$w-0.1}] [expr {$x+$width-0.02}] [expr {$above+0.5}]
+    route $bottom $above [expr {$x+$width-0.02}]
+    return [expr {$above + 2.5}]
+}
+set cap_x [expr {[tcl::mathfunc::max {*}$right] + 6.0}]
+
+# c2 is four 29 um units, the area of the schematic's one 58 um device.
+# The generator joins the plates only within a column: a bar over the
+# array joins the top plates, and a bar under it the bottom plates. The
+# top plates of a column meet only in their middle, so sum lands on a unit.
+set y 2.0
+generate xc2 $cap_x $y cap_mim_m3_1 w 29 l 29 nx 2 ny 2
+foreach left {0.395 32.455} {
+    rect metal4 [expr {$cap_x+$left}] [expr {$y+60.0}] [expr {$cap_x+$left+28.61}] [expr {$y+62.7}]
+}
+rect metal4 [expr {$cap_x+0.395}] [expr {$y+61.7}] [expr {$cap_x+61.065}] [expr {$y+62.7}]
+foreach strip {30.34 62.4} {
+    rect metal4 [expr {$cap_x+$strip}] [expr {$y-1.5}] [expr {$cap_x+$strip+0.52}] [expr {$y+1.0}]
+}
+route vh [expr {$y-1.0}] [expr {$cap_x+62.92}]
+route sum [expr {$y+46.0}] [expr {$cap_x+1.0}]
+set y [expr {$y + 67.0}]
+
+# h's miller capacitor, its top plate on rz, which stands to its left
+generate xrz [expr {$cap_x-3.0}] [expr {$y-3.0}] res_high_po_0p35 w 0.35 l 20 guard 0
+set rz_x [expr {$cap_x-3.0+0.175}]
+stack $rz_x [expr {$y-2.0}]
+route d2 [expr {$y-2.0}] [expr {$rz_x+0.3}]
+stack $rz_x [expr {$y+20.0}]
+rect metal4 [expr {$rz_x-0.3}] [expr {$y+19.5}] [expr {$cap_x+1.0}] [expr {$y+20.5}]
+set y [mim xcc 22.4 $cap_x $y "" vh]
+
+# the buffer's capacitor and c1
+set y [mim xcb 22.4 $cap_x $y vb vss]
+set y [mim xc1 4.1 $cap_x $y sum vint]
+
+# the space above the capacitors is kept for the recovery path
+
+trunks
+ports {vint iin vref ibias vdd vss}
+finish $cell
