@@ -50,10 +50,12 @@ lassign [region p vss 0.0 [concat {
     } {vss ibias ih pt nt p1} {ibias nt}}
     {{
         {xsc nfet_01v8 2 4 8 p3 vss nt ends}
-        {xse nfet_01v8 2 4 8 vgr vss nt ends}
         {xsx nfet_01v8 2 4 4 vss x nt}
+    } {vss p3 x} {nt}}
+    {{
+        {xse nfet_01v8 2 4 8 vgr vss nt ends}
         {xs_bot nfet_01v8 2 4 1 gpf vss nt}
-    } {vss p3 vgr x gpf} {nt}}
+    } {vss vgr gpf} {nt}}
     {{
         {xm_ld1 nfet_01v8 4 4 1 d1 vss d1}
         {xm_ld2 nfet_01v8 4 4 1 d2 vss d1}
@@ -81,10 +83,12 @@ lassign [region n vdd [expr {$top + 2.0}] [concat {
         {xsa_x pfet_01v8 2 4 1 x vdd pt}
         {xsb pfet_01v8 2 4 1 p2 vdd pt}
         {xsd pfet_01v8 2 4 1 p4 vdd pt}
+    } {vdd pt nt x p2 p4} {pt}}
+    {{
         {xsa_r pfet_01v8 2 4 4 vdd ga pt}
         {xsb_r pfet_01v8 2 4 4 vdd gb pt}
         {xs_top pfet_01v8 2 4 1 gnf vdd pt}
-    } {vdd pt nt x p2 p4 ga gb gnf} {pt}}
+    } {vdd pt ga gb gnf} {pt}}
     {{
         {xm_ref pfet_01v8 2 1 1 ih vdd ih}
         {xm_tail pfet_01v8 4 1 1 htail vdd ih}
@@ -126,7 +130,6 @@ foreach {net line} {
     lassign [region n $net [expr {$top + 2.0}] [list $line]] top edge
     lappend right $edge
 }
-set cell_top $top
 
 # capacitors in a column right of the wells. Each plate reaches its trunk
 # on metal4: the top plate from the left edge, the bottom plate from its
@@ -147,6 +150,10 @@ proc mim {name w x y top bottom} {
     return [expr {$above + 2.5}]
 }
 set cap_x [expr {[tcl::mathfunc::max {*}$right] + 6.0}]
+
+# c1 over the wells, next to the sum and vint trunks, because on a long
+# wire beside sum's the few fF of vint would add to its 34 fF
+mim xc1 4.1 $row_x [expr {$top + 3.0}] sum vint
 
 # c2 is four 29 um units, the area of the schematic's one 58 um device.
 # The generator joins the plates only within a column: a bar over the
@@ -174,9 +181,8 @@ stack $rz_x [expr {$y+20.0}]
 rect metal4 [expr {$rz_x-0.3}] [expr {$y+19.5}] [expr {$cap_x+1.0}] [expr {$y+20.5}]
 set y [mim xcc 22.4 $cap_x $y "" vh]
 
-# the buffer's capacitor and c1
+# the buffer's capacitor
 set y [mim xcb 22.4 $cap_x $y vb vss]
-set y [mim xc1 4.1 $cap_x $y sum vint]
 
 # the space above the capacitors is kept for the recovery path
 
