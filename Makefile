@@ -40,7 +40,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -5 build/layout/$*.log; exit 1; }
 
 picture: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/integrator.gds doc/integrator_layout.png
+	@for cell in $(CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_ac differentiator_stab differentiator_noise differentiator_tg reset_op reset_loop_pm reset_hamp_pm reset_noise
 

@@ -28,7 +28,7 @@ The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts th
 | bias | mirrors of the 10 uA reference current and the filtered references vcmi, vref and vcm | spice/bias.sp |
 | cortia_channel | the level above the four cells, included by the testbenches | spice/cortia_channel.sp |
 
-The integrator is drawn in Magic from the PDK's device generators, with its input pair in common centroid, and passes DRC and LVS (Integrator layout, section Sign-off). The channel's testbenches simulate it extracted. The other cells are still schematics.
+The integrator and the reset loop are drawn in Magic from the PDK's device generators, with the integrator's input pair and the reset loop's 24:1 reducer in common centroid, and both pass DRC and LVS (Integrator layout and Reset loop layout, sections Sign-off). The channel's testbenches simulate them extracted. The reset loop is drawn without its recovery path, and the bias and differentiator cells are still schematics.
 
 ## Ports
 
