@@ -151,4 +151,4 @@ Rz is extracted as res_high_po_0p35, the kit's model for that width, in place of
 Recovery path
 -------------
 
-The recovery path is not drawn yet. Above Cb and right of the small wells, about 85 um by 78 um is free, which holds some 20 small transistors and a few pF of MIM. The recovery path's regions are added to the script after the well on vb, each with its own tap ring or n-well and with ybottom 2 um above the region below, so that C1, which is placed above the last region, moves up above them. Their rows start at the trunk channel like every other row and may run right over the free space. Its new nets are added to the trunk list, and nets that it shares with the cell already have trunks. Its capacitors go above Cb with the mim procedure, at a y above Cb's bottom-plate wire.
+The recovery path is not drawn yet. Above Cb and right of the small wells, about 85 um by 78 um is free, which holds about 20 small transistors and 2 pF of MIM. A larger path makes the cell taller. The recovery path's regions are added to the script after the well on vb, each with its own tap ring or n-well and with ybottom 2 um above the region below, so that C1, which is placed above the last region, moves up above them. Their rows start at the trunk channel like every other row and may run right over the free space. Its new nets are added to the trunk list, and nets that it shares with the cell already have trunks. A PMOS device with its well on x joins the row of R1, which keeps its track of sum short. Its capacitors go above Cb with the mim procedure, at a y above Cb's bottom-plate wire.
