@@ -144,7 +144,7 @@ The channel's loop and ac testbenches were run with the integrator and the reset
 Extraction of H's capacitors
 ----------------------------
 
-Magic's extraction adds 305 fF between sum and vh, which is 4.5% of C2 and the same term beside the device that the integrator's Ci shows (Integrator layout, section Extraction of Ci). Between sum and vint it adds 3.3 fF beside C1 (36 fF in the kit's model), which counts the same term and the wiring. The drawn C2 is 0.6% larger than the schematic's one device, because four units have twice its perimeter. Together these raise H's gain k = C1/C2 by about 4%, while the extracted integrator's Ci is about 4.5% high, so the reset loop's crossover at 0 nA stays within 1.2% of the schematic's. No correction is applied.
+Magic's extraction adds 305 fF between sum and vh, which is 4.5% of C2 and the same term beside the device that the integrator's Ci shows (Integrator layout, section Extraction of Ci). C1, Cc and Cb are contacted over a strip of 20% of their width, as Ci is, which leaves 2.0 fF between sum and vint beside C1 (36 fF in the kit's model). C2's four units keep the full contact, because their top plates are joined through it. The drawn C2 is 0.6% larger than the schematic's one device, because four units have twice its perimeter, so H's gain k = C1/C2 is about 5% low on the extracted cell.
 
 Rz is extracted as res_high_po_0p35, the kit's model for that width, in place of the schematic's res_high_po at w = 0.35 um.
 

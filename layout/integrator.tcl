@@ -105,7 +105,7 @@ rect nwell [expr {$ring_x-0.4}] $vdd_well [expr {$vdd_right+0.4}] [expr {$vdd_to
 set cap_x 96.0
 set cap_y [expr {$pair_ring + 10.0}]
 box values [grid $cap_x] [grid $cap_y] [grid $cap_x] [grid $cap_y]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xci w 15.65 l 15.65
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xci w 15.65 l 15.65 ccov +20
 set plate_y [expr {$cap_y + 8.025}]
 rect metal4 [expr {$trunk_x(vint)-0.5}] [expr {$plate_y-0.5}] [expr {$cap_x+1.0}] [expr {$plate_y+0.5}]
 lappend ends(vint) $plate_y

@@ -141,7 +141,7 @@ proc route {net y x} {
     lappend ends($net) $y
 }
 proc mim {name w x y top bottom} {
-    generate $name $x $y cap_mim_m3_1 w $w l $w
+    generate $name $x $y cap_mim_m3_1 w $w l $w ccov +20
     set width [expr {$w + 1.86}]
     set above [expr {$y + $w + 0.4 + 1.0}]
     if {$top ne ""} {route $top [expr {$y + $w/2.0 + 0.2}] [expr {$x + 1.0}]}
