@@ -139,4 +139,4 @@ At ss and 0 C the whole channel settles in a false operating point with the sche
 Extraction of Ci
 ----------------
 
-Magic's extraction counts part of a MIM capacitor twice. It adds a metal4-to-metal3 overlap capacitance wherever metal4 lies over the capm top plate, although the top plate shields the metal4 from the metal3 bottom plate and the device model's area and perimeter terms already hold that capacitance. On a cell that holds one cap_mim_m3_1 of 15.65 um square with the generator's full top contact, ``signoff extract`` gives 22.3 fF between the plates beside the device, with 6.9 fF from the bottom plate and 1.6 fF from the top plate to the substrate, and in the integrator 23.5 fF lay between iin and vint, 4.5% of Ci. Ci's top plate is therefore contacted over a strip of 20% of its width on the side of the vint trunk (``ccov +20``), which changes nothing in the device and leaves 6.2 fF between iin and vint in the extracted integrator (``signoff run signoff/core.toml`` on commit 2ee1c3e, see below), about 1.2% of Ci. The channel's transimpedance at 10 kHz and code 16 from the tran testbench at tt is then 0.984 MOhm with both drawn cells extracted, against 0.952 MOhm with the full contact and 0.995 MOhm on the schematic (``signoff sim signoff/cortia.toml tran --corner tt``).
+Magic's extraction counts part of a MIM capacitor twice. It adds a metal4-to-metal3 overlap capacitance wherever metal4 lies over the capm top plate, although the top plate shields the metal4 from the metal3 bottom plate and the device model's area and perimeter terms already hold that capacitance. On a cell that holds one cap_mim_m3_1 of 15.65 um square with the generator's full top contact, ``signoff extract`` gives 22.3 fF between the plates beside the device, with 6.9 fF from the bottom plate and 1.6 fF from the top plate to the substrate, and in the integrator 23.5 fF lay between iin and vint, 4.5% of Ci. Ci's top plate is therefore contacted over a strip of 20% of its width on the side of the vint trunk (``ccov +20``), which changes nothing in the device and leaves 6.2 fF between iin and vint in the extracted integrator (``signoff run signoff/core.toml`` on commit 502cabe), about 1.2% of Ci. The channel's transimpedance at 10 kHz and code 16 from the tran testbench at tt is then 0.984 MOhm with both drawn cells extracted, against 0.952 MOhm with the full contact and 0.995 MOhm on the schematic (``signoff sim signoff/cortia.toml tran --corner tt``).
