@@ -24,37 +24,87 @@ vd0 d0 0 0
 xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
 
 .control
+* a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
+* so the stepping is retried with other step factors when vint is found off vref
+set retries = 0
+
 * zero, then +5 nA and -5 nA into iin
 op
 let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
+if abs(err_zero) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(err_zero) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
+end
+set err_zero = "$&err_zero"
 ac lin 1 10k 10k
-let z_zero = mag(v(out))
+let z = mag(v(out))
+set z_zero = "$&z"
 
 alterparam dc_side = 1
 reset
 op
 let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
+if abs(err_pos) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(err_pos) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
+end
+set err_pos = "$&err_pos"
 ac lin 1 10k 10k
-let z_pos = mag(v(out))
+let z = mag(v(out))
+set z_pos = "$&z"
 
 alterparam dc_side = -1
 reset
 op
 let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
+if abs(err_neg) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(err_neg) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
+end
+set err_neg = "$&err_neg"
 ac lin 1 10k 10k
-let z_neg = mag(v(out))
+let z = mag(v(out))
+set z_neg = "$&z"
 
-let change_pos = 20*log10(ac2.z_pos/ac1.z_zero)
-let change_neg = 20*log10(ac3.z_neg/ac1.z_zero)
+let change_pos = 20*log10($z_pos/$z_zero)
+let change_neg = 20*log10($z_neg/$z_zero)
 let change = max(abs(change_pos), abs(change_neg))
-let offset = max(max(abs(op1.err_zero), abs(op2.err_pos)), abs(op3.err_neg))
-let err_zero = op1.err_zero
-let err_pos = op2.err_pos
-let err_neg = op3.err_neg
-echo "vint_err_mv = $&err_zero"
-echo "vint_err_pos_mv = $&err_pos"
-echo "vint_err_neg_mv = $&err_neg"
+let offset = max(max(abs($err_zero), abs($err_pos)), abs($err_neg))
+echo "vint_err_mv = $err_zero"
+echo "vint_err_pos_mv = $err_pos"
+echo "vint_err_neg_mv = $err_neg"
 echo "vint_offset_mv = $&offset"
+echo "op_retries = $retries"
 echo "zt_change_pos_db = $&change_pos"
 echo "zt_change_neg_db = $&change_neg"
 echo "zt_change_db = $&change"

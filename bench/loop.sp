@@ -34,13 +34,33 @@ cw1 vint 0 30f
 cw2 iin 0 20f
 cw3 out 0 20f
 
-.nodeset v(vint)={vdd/2} v(vref)={vdd/2} v(vcm)={vdd/2} v(vcmi)={vdd/2-0.4}
+.nodeset v(vint)={vdd/2} v(vref)={vdd/2} v(vcm)={vdd/2} v(vcmi)={vdd/2-0.4} v(iin)={vdd/2-0.4} v(ret)={vdd/2-0.4}
+.nodeset v(out)={vdd/2} v(ib_int)=0.72 v(ib_diff)=0.67 v(ib_reset)=0.63
 
 .control
+* a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
+* so the stepping is retried with other step factors when vint is found off vref
+set retries = 0
+
 * each dc input: voltage injected, then current injected, then
 * t = (tv ti - 1)/(tv + ti + 2) with tv = -v(a)/v(b) and ti = i_a/i_b
 op
 let err_zero = (v(vint) - v(vref))*1000
+if abs(err_zero) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let err_zero = (v(vint) - v(vref))*1000
+end
+if abs(err_zero) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let err_zero = (v(vint) - v(vref))*1000
+end
+set err_zero = "$&err_zero"
 alter @vinj_r[acmag] = 1
 ac dec 20 1m 100k
 let tv = -v(ret)/v(iin)
@@ -54,14 +74,30 @@ let tphase = cph(t)*180/pi
 meas ac fc_zero when tmag=1 fall=1
 meas ac phase_zero find tphase at=fc_zero
 let pm = 180 + phase_zero
-let pm_zero = pm - 360*floor((pm + 180)/360)
+let pm = pm - 360*floor((pm + 180)/360)
+set pm_zero = "$&pm"
+set fc_zero = "$&fc_zero"
 alter @iinj_r[acmag] = 0
-echo "pm_zero_deg = $&pm_zero"
 
 alterparam dc_side = 1
 reset
 op
 let err_pos = (v(vint) - v(vref))*1000
+if abs(err_pos) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let err_pos = (v(vint) - v(vref))*1000
+end
+if abs(err_pos) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let err_pos = (v(vint) - v(vref))*1000
+end
+set err_pos = "$&err_pos"
 alter @vinj_r[acmag] = 1
 ac dec 20 1m 100k
 let tv = -v(ret)/v(iin)
@@ -75,19 +111,30 @@ let tphase = cph(t)*180/pi
 meas ac fc_pos when tmag=1 fall=1
 meas ac phase_pos find tphase at=fc_pos
 let pm = 180 + phase_pos
-let pm_pos = pm - 360*floor((pm + 180)/360)
+let pm = pm - 360*floor((pm + 180)/360)
+set pm_pos = "$&pm"
+set fc_pos = "$&fc_pos"
 alter @iinj_r[acmag] = 0
-echo "pm_pos_deg = $&pm_pos"
 
 alterparam dc_side = -1
 reset
 op
 let err_neg = (v(vint) - v(vref))*1000
-let offset = max(max(abs(op1.err_zero), abs(op2.err_pos)), abs(err_neg))
-echo "vint_err_mv = $&op1.err_zero"
-echo "vint_err_pos_mv = $&op2.err_pos"
-echo "vint_err_neg_mv = $&err_neg"
-echo "vint_offset_mv = $&offset"
+if abs(err_neg) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let err_neg = (v(vint) - v(vref))*1000
+end
+if abs(err_neg) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let err_neg = (v(vint) - v(vref))*1000
+end
+set err_neg = "$&err_neg"
 alter @vinj_r[acmag] = 1
 ac dec 20 1m 100k
 let tv = -v(ret)/v(iin)
@@ -101,18 +148,24 @@ let tphase = cph(t)*180/pi
 meas ac fc_neg when tmag=1 fall=1
 meas ac phase_neg find tphase at=fc_neg
 let pm = 180 + phase_neg
-let pm_neg = pm - 360*floor((pm + 180)/360)
+let pm = pm - 360*floor((pm + 180)/360)
+set pm_neg = "$&pm"
+set fc_neg = "$&fc_neg"
 alter @iinj_r[acmag] = 0
-echo "pm_neg_deg = $&pm_neg"
 
-let pm_5n = (ac4.pm_pos + pm_neg - abs(ac4.pm_pos - pm_neg))/2
-let pm_zero = ac2.pm_zero
-let fc_zero_hz = ac2.fc_zero
-let fc_pos_hz = ac4.fc_pos
-let fc_neg_hz = fc_neg
+let offset = max(max(abs($err_zero), abs($err_pos)), abs($err_neg))
+let pm_5n = min($pm_pos, $pm_neg)
+echo "vint_err_mv = $err_zero"
+echo "vint_err_pos_mv = $err_pos"
+echo "vint_err_neg_mv = $err_neg"
+echo "vint_offset_mv = $&offset"
+echo "op_retries = $retries"
+echo "pm_zero_deg = $pm_zero"
+echo "pm_pos_deg = $pm_pos"
+echo "pm_neg_deg = $pm_neg"
 echo "pm_5n_deg = $&pm_5n"
-echo "fc_zero_hz = $&fc_zero_hz"
-echo "fc_pos_hz = $&fc_pos_hz"
-echo "fc_neg_hz = $&fc_neg_hz"
+echo "fc_zero_hz = $fc_zero"
+echo "fc_pos_hz = $fc_pos"
+echo "fc_neg_hz = $fc_neg"
 .endc
 .end

@@ -37,9 +37,11 @@ xrbias ib_reset x vgr ih pt nt vdd 0 reset_bias
 xhamp hsum vref vh ih vdd 0 h_amp
 vinj_h vh hfb dc 0 ac 0
 iinj_h 0 hfb dc 0 ac 0
-xhnet vint hsum hfb vgr x 0 h_net
+xhnet vint hsum hfb vgr x clamp 0 h_net
+xclamp_source clamp pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_replica clamp clamp x 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_return x nt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xret vh iin vref x ib_reset pt nt vdd 0 reset_return
-cw_vh vh 0 10f
 
 * differentiator
 xbank vint dsum d4 d3 d2 d1 d0 vdd 0 cd_bank
@@ -55,14 +57,31 @@ cw1 vint 0 30f
 cw2 iin 0 20f
 cw3 out 0 20f
 
-.nodeset v(vint)={vdd/2} v(vref)={vdd/2} v(vcm)={vdd/2} v(vcmi)={vdd/2-0.4}
+.nodeset v(vint)={vdd/2} v(vref)={vdd/2} v(vcm)={vdd/2} v(vcmi)={vdd/2-0.4} v(iin)={vdd/2-0.4}
+.nodeset v(out)={vdd/2} v(ib_int)=0.72 v(ib_diff)=0.67 v(ib_reset)=0.63
 
 .control
+* a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
+* so the stepping is retried with other step factors when vint is found off vref
 op
 let vint_err = (v(vint) - v(vref))*1000
+set retries = 0
+if abs(vint_err) gt 50
+  set retries = 1
+  option gminfactor=3
+  op
+  let vint_err = (v(vint) - v(vref))*1000
+end
+if abs(vint_err) gt 50
+  set retries = 2
+  option gminfactor=6
+  op
+  let vint_err = (v(vint) - v(vref))*1000
+end
 let vint_offset = abs(vint_err)
 echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
+echo "op_retries = $retries"
 
 * each loop: voltage injected, then current injected, then
 * t = (tv ti - 1)/(tv + ti + 2) with tv = -v(a)/v(b) and ti = i_a/i_b

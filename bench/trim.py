@@ -38,13 +38,28 @@ def channel_subcircuit():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
+def settled_op(name):
+    """op, retried with other gmin step factors while vint sits off vref.
+
+    A failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled.
+    """
+    error = "(v(xdut.vint) - v(xdut.vref))*1000"
+    retries = "".join(f"""if abs({name}) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor={factor}
+  op
+  let {name} = {error}
+end
+""" for factor in (3, 6))
+    return f"op\nlet {name} = {error}\n{retries}"
+
+
 def deck(header, netlist, check_temp, check_vdd):
     sweep_runs = []
     for code in SWEEP_CODES:
         sweep_runs.append(f"""{alter_code(code_levels(code, TRIM_VDD))}
-op
-let err_sweep_{code} = (v(xdut.vint) - v(xdut.vref))*1000
-echo "vint_err_trim_{code}_mv = $&err_sweep_{code}"
+{settled_op(f"err_sweep_{code}")}echo "vint_err_trim_{code}_mv = $&err_sweep_{code}"
 ac lin 9 8k 12k
 wrdata sweep_{code}.txt v(out)
 """)
@@ -75,6 +90,7 @@ itemp 0 thermometer 1m
 rtemp thermometer 0 1k tc1=1e-3
 
 .control
+set retries = 0
 alterparam vdd = {TRIM_VDD}
 reset
 option temp = {TRIM_TEMP}
@@ -95,20 +111,19 @@ alterparam vdd = {check_vdd}
 reset
 option temp = {check_temp}
 {alter_code(code_levels(NOMINAL_CODE, check_vdd))}
-op
-let check_temp = (v(thermometer) - 1)*1000 + 27
+{settled_op("err_untrimmed")}let check_temp = (v(thermometer) - 1)*1000 + 27
 echo "check_temp_c = $&check_temp"
+echo "vint_err_untrimmed_mv = $&err_untrimmed"
 ac lin 1 10k 10k
 let zt_untrimmed = mag(v(out))
 echo "zt_untrimmed_ohm = $&zt_untrimmed"
 
 {alter_code_from_raw()}
-op
-let err_check = (v(xdut.vint) - v(xdut.vref))*1000
-echo "vint_err_mv = $&err_check"
+{settled_op("err_check")}echo "vint_err_mv = $&err_check"
 ac lin 1 10k 10k
 let zt_trimmed = mag(v(out))
 echo "zt_trimmed_ohm = $&zt_trimmed"
+echo "op_retries = $retries"
 .endc
 .end
 """
@@ -147,14 +162,16 @@ def main():
     if run.returncode != 0:
         fail(f"ngspice exited with {run.returncode}, see trim_run.log")
     for line in log.splitlines():
-        # a failed operating point goes on silently as a transient one, and a nodeset on a missing
-        # node is dropped with a warning, so both count as failures too
-        if re.search(r"\berror\b|singular|timestep too small|transient op|could not be simulated"
+        # a nodeset on a missing node is dropped with a warning, so it counts as a failure too. A
+        # transient op after a failed gmin stepping is retried in the deck, and every operating point
+        # that a figure rests on is held to vint within 50 mV of vref by the op rows.
+        if re.search(r"\berror\b|singular|timestep too small|could not be simulated"
                      r"|nodeset on non-existent node", line, re.I):
             fail(f"ngspice: {line.strip()}, see trim_run.log")
 
     values = figures(log)
-    needed = ["trim_temp_c", "check_temp_c", "code", "clamped", "zt_untrimmed_ohm", "zt_trimmed_ohm", "vint_err_mv"]
+    needed = ["trim_temp_c", "check_temp_c", "code", "clamped", "zt_untrimmed_ohm", "zt_trimmed_ohm", "vint_err_mv",
+              "vint_err_untrimmed_mv", "op_retries"]
     missing = [name for name in needed if name not in values]
     if missing:
         trim_log = workdir / "trim.log"
@@ -168,7 +185,7 @@ def main():
 
     signed = (number["zt_trimmed_ohm"] / 1e6 - 1) * 100
     untrimmed = (number["zt_untrimmed_ohm"] / 1e6 - 1) * 100
-    offsets = [abs(number["vint_err_mv"])]
+    offsets = [abs(number["vint_err_mv"]), abs(float(values.get("vint_err_untrimmed_mv", "nan")))]
     for code in SWEEP_CODES:
         name = f"vint_err_trim_{code}_mv"
         if name not in values:
@@ -177,6 +194,7 @@ def main():
         print(f"{name} = {values[name]}")
     print(f"vint_err_mv = {number['vint_err_mv']:.4g}")
     print(f"vint_offset_mv = {max(offsets):.4g}")
+    print(f"op_retries = {values.get('op_retries', 'nan')}")
     print(f"code = {int(number['code'])}")
     print(f"clamped = {int(number['clamped'])}")
     print(f"zt_untrimmed_mohm = {number['zt_untrimmed_ohm'] / 1e6:.5f}")

@@ -1,5 +1,4 @@
 * bias mirrors and references of the cortia channel
-.include ref_driver.sp
 
 .subckt bias iref vcmi vref vcm ib_int ib_diff ib_reset vdd vss
 
@@ -20,62 +19,22 @@ xr1 vdd tapm vss sky130_fd_pr__res_high_po w=0.69 l=382
 xr2 tapm tapi vss sky130_fd_pr__res_high_po w=0.69 l=170
 xr3 tapi vss vss sky130_fd_pr__res_high_po w=0.69 l=212
 
-* nanoampere lines
-* eight units in series act as one w=2 l=32 device, so about 1/64 of iref
-xstack1 stack1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstack2 stack2 iref stack1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstack3 stack3 iref stack2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstack4 stack4 iref stack3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstack5 stack5 iref stack4 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstack6 stack6 iref stack5 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstack7 stack7 iref stack6 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstack8 vbp iref stack7 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* eight-unit diode, about 20 nA in each unit that mirrors it
-xdiode_p1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_p2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_p3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_p4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_p5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_p6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_p7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_p8 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a four-unit series line feeds the four-unit sink diode, 1.2 nA a unit
-xfeed1 feed1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeed2 feed2 vbp feed1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeed3 feed3 vbp feed2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfeed4 vbn vbp feed3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_n1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_n2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_n3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_n4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * reference filters
-* each reference hangs from its tap through a chain of lvt units, wells on the tap, so no
-* junction on the reference has dc bias across it. The gate follows the lower of tap and
-* reference, so the chain conducts exponentially in either direction on a large step and
-* holds a few pS around zero.
-xdrive_cmi tapi vcmi gate_cmi vbp vbn vdd vss ref_driver
-xchain_cmi1 tapi gate_cmi chain_cmi1 tapi sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cmi2 chain_cmi1 gate_cmi chain_cmi2 tapi sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cmi3 chain_cmi2 gate_cmi chain_cmi3 tapi sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cmi4 chain_cmi3 gate_cmi vcmi tapi sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt transdiode pairs sit between 0.2 and 4 nS over the corners, so the
+* divider noise is filtered below 0.6 kHz. svt pairs fall under gmin at ss and 0 C.
+xfi1 fmi fmi tapi tapi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfi2 fmi fmi vcmi vcmi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xci vcmi vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* vref drives only gates in the reset loop, and one unit lets it settle faster
-xdrive_ref tapm vref gate_ref vbp vbn vdd vss ref_driver
-xchain_ref1 tapm gate_ref vref tapm sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfr1 fmr fmr tapm tapm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfr2 fmr fmr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vref only drives small gates in the reset loop
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* vcm reaches out one to one, so its chain has eight units
-xdrive_cm tapm vcm gate_cm vbp vbn vdd vss ref_driver
-xchain_cm1 tapm gate_cm chain_cm1 tapm sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cm2 chain_cm1 gate_cm chain_cm2 tapm sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cm3 chain_cm2 gate_cm chain_cm3 tapm sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cm4 chain_cm3 gate_cm chain_cm4 tapm sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cm5 chain_cm4 gate_cm chain_cm5 tapm sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cm6 chain_cm5 gate_cm chain_cm6 tapm sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cm7 chain_cm6 gate_cm chain_cm7 tapm sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain_cm8 chain_cm7 gate_cm vcm tapm sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vcm reaches out one to one, so its pair is four times longer: at ff and 70 C the l=4 pair's
+* own noise was 27 nV/rtHz through the 2.45 pF
+xfc1 fmc fmc tapm tapm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfc2 fmc fmc vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2.45 pF, because the tail noise of a2 couples into vcm through its 3 pF input device
 xcc vcm vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
@@ -83,7 +42,5 @@ xcc vcm vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 cw1 pgate vss 20f
 cw2 tapm vss 10f
 cw3 tapi vss 10f
-cw4 vbp vss 10f
-cw5 vbn vss 10f
 
 .ends bias

@@ -41,3 +41,25 @@ def size_of(path, instance):
 ])
 def test_opened_loops_repeat_the_cells_sizes(bench, cell, instance, copy):
     assert size_of(ROOT / "bench" / bench, copy) == size_of(ROOT / "spice" / cell, instance)
+
+
+def instances(path, start=None, end=".ends"):
+    names, inside = set(), start is None
+    for line in lines(path):
+        if start and line.startswith(start):
+            inside = True
+            continue
+        if inside and line.startswith(end):
+            break
+        if inside and line[:1].lower() == "x":
+            names.add(line.split()[0])
+    return names
+
+
+def test_stab_repeats_the_reset_loop():
+    # the stab bench opens h's loop inside a copy of the reset_loop cell, which must hold every instance
+    cell = instances(ROOT / "spice" / "reset_loop.sp", ".subckt reset_loop")
+    renamed = {"xbias": "xrbias", "xamp": "xhamp", "xnet": "xhnet"}
+    copy = instances(ROOT / "bench" / "stab.sp")
+    missing = sorted(name for name in cell if renamed.get(name, name) not in copy)
+    assert not missing, f"stab.sp lacks {missing}"
