@@ -1,0 +1,44 @@
+cortia recovery_powerup: supply and reference current ramped from zero in 100 us, no input
+.include $ROOT/spice/cortia_channel.sp
+.include $ROOT/bench/channel_nodeset.sp
+
+* the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
+* across a junction would move vint by volts
+.option gmin=1e-15
+
+vdd vdd 0 pwl(0 0 100u {vdd})
+iref vdd iref pwl(0 0 100u 10u)
+
+iin 0 iin dc 0
+cs iin 0 2p
+cl out 0 5p
+
+vd4 d4 0 {vdd}
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+
+xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+
+.control
+save xdut.vint xdut.vref
+* settled once vint stays within 50 mV of vref to the end of the run, which must itself end settled
+tran 2u 15.1m 0 2u uic
+linearize xdut.vint xdut.vref
+let error = abs(v(xdut.vint) - v(xdut.vref))
+let after = time gt 100u
+let outside = (error gt 0.05)*after
+let index = vector(length(time))
+let last = vecmax(outside*index)
+let settle_ms = (time[last] - 100u)*1e3
+if outside[length(time) - 1] > 0
+  let settle_ms = 1000
+end
+let error_end_mv = (v(xdut.vint)[length(time) - 1] - v(xdut.vref)[length(time) - 1])*1000
+let error_peak_mv = vecmax(error*after)*1000
+echo "settle_ms = $&settle_ms"
+echo "error_end_mv = $&error_end_mv"
+echo "error_peak_mv = $&error_peak_mv"
+.endc
+.end

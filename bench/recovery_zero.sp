@@ -1,0 +1,77 @@
+cortia recovery_zero: dc input stepped from -5 nA to 0, then a 1 nA tone at 10 kHz against ac
+.include $ROOT/spice/cortia_channel.sp
+.include $ROOT/bench/channel_nodeset.sp
+
+* the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
+* across a junction would move vint by volts
+.option gmin=1e-15
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* the tone's amplitude rises over five whole periods from 10.1 ms, so vint's mean stays on vref
+iin 0 iin pwl(0 {dc_side*5n} 100u {dc_side*5n} 101u 0)
+btone 0 iin i = 1n*min(max((time - 10.1m)/0.5m, 0), 1)*sin(2*pi*10k*(time - 10.1m))
+iac 0 iin dc 0 ac 1
+cs iin 0 2p
+cl out 0 5p
+
+vd4 d4 0 {vdd}
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+
+xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+
+.control
+save out xdut.vint xdut.vref
+alterparam dc_side = -1
+reset
+op
+let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+let vint_offset = abs(vint_err)
+echo "vint_err_mv = $&vint_err"
+echo "vint_offset_mv = $&vint_offset"
+
+* settled once vint stays within 50 mV of vref to the end of the run, which must itself end settled
+tran 2u 11.1m 0 2u
+linearize out xdut.vint xdut.vref
+let error = abs(v(xdut.vint) - v(xdut.vref))
+let after = time gt 100u
+let outside = (error gt 0.05)*after
+let index = vector(length(time))
+let last = vecmax(outside*index)
+let settle_ms = (time[last] - 100u)*1e3
+if outside[length(time) - 1] > 0
+  let settle_ms = 1000
+end
+let error_end_mv = (v(xdut.vint)[length(time) - 1] - v(xdut.vref)[length(time) - 1])*1000
+let error_peak_mv = vecmax(error*after)*1000
+echo "settle_ms = $&settle_ms"
+echo "error_end_mv = $&error_end_mv"
+echo "error_peak_mv = $&error_peak_mv"
+
+* four whole periods from 10.7 ms, after the ramp
+let window = (time ge 10.7m)*(time lt 11.1m)
+let share = mean(window)
+let phase = 2*pi*1e4*(time - 10.1m)
+let swing = (v(out) - mean(v(out)*window)/share)*window
+let in_phase = 2*mean(swing*sin(phase))/share
+let quadrature = 2*mean(swing*cos(phase))/share
+let zt_tran = sqrt(in_phase^2 + quadrature^2)/1n
+let tone_mean_mv = mean((v(xdut.vint) - v(xdut.vref))*window)/share*1000
+echo "tone_mean_mv = $&tone_mean_mv"
+set zt_tran_value = $&zt_tran
+
+ac lin 1 10k 10k
+let zt_ac = abs(v(out))
+let ratio = $zt_tran_value/zt_ac
+let zt_ratio_signed_pct = (ratio - 1)*100
+let zt_ratio_pct = abs(zt_ratio_signed_pct)
+let zt_ac_mohm = zt_ac/1e6
+echo "zt_ac_mohm = $&zt_ac_mohm"
+echo "zt_ratio_signed_pct = $&zt_ratio_signed_pct"
+echo "zt_ratio_pct = $&zt_ratio_pct"
+.endc
+.end
