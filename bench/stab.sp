@@ -37,7 +37,8 @@ xrbias ib_reset x vgr ih pt nt vdd 0 reset_bias
 xhamp hsum vref vh ih vdd 0 h_amp
 vinj_h vh hfb dc 0 ac 0
 iinj_h 0 hfb dc 0 ac 0
-xhnet vint hsum hfb vgr x 0 h_net
+xhnet vint vavg hsum hfb vgr x 0 h_net
+xavg vint vavg nt vdd 0 averager
 xret vh iin vref x ib_reset pt nt vdd 0 reset_return
 cw_vh vh 0 10f
 

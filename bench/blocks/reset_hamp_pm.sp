@@ -27,7 +27,8 @@ cwa a 0 10f
 vinj b a dc 0 ac 1
 iinj 0 b dc 0 ac 0
 vsense b b2 0
-xnet vint sum b2 vgr x 0 h_net
+xnet vint vavg sum b2 vgr x 0 h_net
+xavg vint vavg nt vdd 0 averager
 xret a iin vref x ibias pt nt vdd 0 reset_return
 
 * start near the expected solution, because the loop holds two integrators behind TOhm nodes

@@ -27,7 +27,8 @@ idc 0 iin dc {idcv}
 * reset_loop flattened so that the loop can be broken between h and the return path
 xbias ibias x vgr ih pt nt vdd 0 reset_bias
 xamp sum vref a ih vdd 0 h_amp
-xnet vint sum a vgr x 0 h_net
+xnet vint vavg sum a vgr x 0 h_net
+xavg vint vavg nt vdd 0 averager
 cwa a 0 10f
 vinj b a dc 0 ac 1
 iinj 0 b dc 0 ac 0
