@@ -37,7 +37,8 @@ xrbias ib_reset x vgr ih pt nt vdd 0 reset_bias
 xhamp hsum vref vh ih vdd 0 h_amp
 vinj_h vh hfb dc 0 ac 0
 iinj_h 0 hfb dc 0 ac 0
-xhnet vint hsum hfb vgr x clamp 0 h_net
+xhnet vint vavg hsum hfb vgr x clamp 0 h_net
+xavg vint vavg nt vdd 0 averager
 xclamp_source clamp pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclamp_replica clamp clamp x 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclamp_return x nt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
