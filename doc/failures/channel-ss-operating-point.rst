@@ -1,8 +1,8 @@
 No operating point of the whole channel at ss
 =============================================
 
-At the ss corner (1.7 V, res and cap high) ngspice finds no operating point of the whole channel, at 0 C or at 70 C. Newton from the nodesets, dynamic and true gmin stepping and source stepping all fail, and the transient operating point then stops on a time step that is too small with every node at NaN. A transient from zero with uic runs without NaN, so the NaN comes from a bias point that the DC iterations visit. Each block converges at ss on its own testbench, and the channel converges at ss when the bias cell's outputs are replaced by ideal sources or when the differentiator is replaced by a capacitor. A start from the channel's own solved operating point does not help.
+At the ss corner (1.7 V, res and cap high) ngspice found no operating point of the whole channel, at 0 C or at 70 C, while each block converged at ss on its own testbench. Two faults lay behind it.
 
-The testbenches start from generated nodesets (bench/make_nodeset.py), fitted over the corners and the +-5 nA inputs, which are enough at tt and ff. At ss the cause is not found yet, and every row there stands in signoff/pending with this reason.
+The nanoampere sink of reset_bias (xmb_na, nfet_01v8 at w=0.42 and l=20) sits in a BSIM4 bin whose Pclm is negative at ss only. signoff's ngspice start-up file sets ng_nomodcheck, so the parameter check that names the device was off and Newton met NaN at every node. At w=0.5 the device leaves that bin. The model check test (tests/test_model_bins.py) now runs the whole channel's operating point at tt, ss and ff, at 0 and 70 C, with the check on, and fails on any fatal parameter.
 
-A related false state was seen in the CI run of commit e5dbf24 (schematic), at tt and 70 C in one mismatch sample of the trim testbench and at ss and 70 C in the noise testbench. Gmin stepping completes, but vint sits 0.8 to 0.95 V away from vref with the reset loop at a rail. The op_* rows and vint_err_mv catch it, and it stands in signoff/pending as well.
+With that mended, the channel at ss and 0 C settled with vint 545 mV from vref and the references far from their taps (ac testbench, commit 77a2f8e, schematic). That state was the latch of the reset loop through R1 (Latch of the reset loop through R1), and it has gone with R1's clamp.
