@@ -7,7 +7,7 @@ referred to iin through the channel's transimpedance. The deck is
 bench/noise_terms.sp and its post script bench/noise_terms.py, which sums the
 contributions in quadrature by block and prints a closure figure (the grouped sum
 against the total) that must read 1. The figures below come from `signoff sim
-signoff/cortia.toml noise_terms --corner tt,ss,ff` on commit 88c5d36 (schematic).
+signoff/cortia.toml noise_terms --corner tt,ss,ff` on commit c0c9686, with the integrator extracted and the other cells as schematics.
 
 .. list-table:: Input-referred terms in fA/rtHz
    :header-rows: 1
@@ -19,29 +19,29 @@ signoff/cortia.toml noise_terms --corner tt,ss,ff` on commit 88c5d36 (schematic)
      - ff, 70 C
    * - Rd
      - 20
-     - 20.4
-     - 18.5
-     - 23.2
+     - 20.6
+     - 18.7
+     - 23.5
    * - A1
      - 5
-     - 4.6
-     - 3.8
-     - 5.8
+     - 5.0
+     - 4.1
+     - 6.3
    * - A2
      - 13
-     - 22.3
-     - 17.4
-     - 31.5
+     - 22.6
+     - 17.6
+     - 31.9
    * - reset path
      - 19, and 6 for H
-     - 31.7
-     - 30.9
-     - 33.1
+     - 32.4
+     - 31.4
+     - 33.9
    * - references and bias
      - 5
      - 6.9
-     - 5.1
-     - 10.1
+     - 5.3
+     - 20.2
    * - other
      -
      - 0.1
@@ -49,14 +49,14 @@ signoff/cortia.toml noise_terms --corner tt,ss,ff` on commit 88c5d36 (schematic)
      - 1.1
    * - total
      - 32
-     - 44.6
-     - 40.4
-     - 52.6
+     - 45.3
+     - 41.1
+     - 56.3
 
 The groups follow the hierarchy: Rd is xdiff.xrd, A1 is everything in xint, A2
 everything in xdiff.xamp, the reset path everything in xreset (H, its bias and
 the return path), the references everything in xbias, and other is the Cd bank.
-ff at 70 C is the worst corner, at 52.6 fA/rtHz against the specification's 60.
+ff at 70 C is the worst corner, at 56.3 fA/rtHz against the specification's 60.
 
 Reset path
 ----------
@@ -90,13 +90,4 @@ pseudo-resistors xmf1 and xmf2 at 6.7 each.
 References and bias
 -------------------
 
-The references themselves are small. vcm's chain gives 2.2 fA/rtHz at ff and
-70 C (xchain_cm8) and its driver 1.8 fA/rtHz (xsource_lift). The rest of the
-group is the reference mirror xmn0 and xmn1 (4.5 fA/rtHz each at tt, 6.4 at ff),
-whose flicker noise reaches the input through ib_int and A1's bias. Feeding
-ib_int from a noiseless source in a copy of the tt run took the channel from
-44.57 to 44.10 fA/rtHz, while the same for ib_reset (44.22) or ib_diff (44.54)
-and a 1 nF capacitor on vcmi (44.55) changed little. Cutting this term needs a
-filtered gate for xmp1, as A2 filters its own tail, or a quieter mirror, and is
-not made yet, because a filtered gate is one more high-impedance node that must
-be held at DC at every corner.
+At ff and 70 C the references give 20.2 fA/rtHz, most of it from vcm's filter pair (xfc1 and xfc2, 9.7 nV/rtHz each at the output), then vcmi's pair (xfi1 and xfi2, 5.0 nV/rtHz each) and the reference mirror xmn0 and xmn1 (5.9 nV/rtHz each), whose flicker noise reaches the input through ib_int and A1's bias. The pairs conduct most at ff and 70 C, where their noise through vcm's 2.45 pF is highest. Replica-biased chains of a few pS cut this term to 10.1 fA/rtHz (commit 88c5d36), but they were not kept (Reference filters and the false state at ss). A longer vcm pair would halve its conductance and take about 1 fA/rtHz off the total, and is not made.
