@@ -63,7 +63,7 @@ Reset path
 
 The reset path is the largest term at every corner. One device dominates it, the
 reducer's nmos output xreset.xret.xmn_out (w=1 l=2), with 26.7 fA/rtHz at tt and
-27.5 fA/rtHz at ff and 70 C. At ff its channel noise (the model's id generator)
+27.5 fA/rtHz at ff and 70 C on commit 88c5d36, whose reset path is the present one. At ff its channel noise (the model's id generator)
 gives 26.6 fA/rtHz and its flicker noise 7 fA/rtHz. The device carries the 1 nA
 of input and its 0.25 nA standing current, whose shot noise alone is 20 fA/rtHz,
 so the model puts it at about 1.8 times 2qI. The next devices are xmp_out
