@@ -27,7 +27,10 @@ cwa a 0 10f
 vinj b a dc 0 ac 1
 iinj 0 b dc 0 ac 0
 vsense b b2 0
-xnet vint vavg sum b2 vgr x 0 h_net
+xnet vint vavg sum b2 vgr x clamp 0 h_net
+xclamp_source clamp pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_replica clamp clamp x 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_return x nt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xavg vint vavg nt vdd 0 averager
 xret a iin vref x ibias pt nt vdd 0 reset_return
 

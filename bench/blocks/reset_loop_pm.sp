@@ -27,7 +27,10 @@ idc 0 iin dc {idcv}
 * reset_loop flattened so that the loop can be broken between h and the return path
 xbias ibias x vgr ih pt nt vdd 0 reset_bias
 xamp sum vref a ih vdd 0 h_amp
-xnet vint vavg sum a vgr x 0 h_net
+xnet vint vavg sum a vgr x clamp 0 h_net
+xclamp_source clamp pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_replica clamp clamp x 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_return x nt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xavg vint vavg nt vdd 0 averager
 cwa a 0 10f
 vinj b a dc 0 ac 1
