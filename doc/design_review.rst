@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with the kit's model parameters. A second review of the plan later added the cases R2-1 to R2-3. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. A covering test that is not built yet is marked so, and its item stands in signoff/pending.
+The plan of the channel was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with the kit's model parameters. A second review of the plan later added the cases R2-1 to R2-3, a rerun of the first channel the cases RV-1 to RV-4, and a review of the corner, recovery and layout plan the cases R3-1 to R3-5. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. A covering test that is not built yet is marked so, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
      - At ss, 1.7 V and 0 C, the default gmin of 1 pS across a junction on H's summing node adds about 0.9 pA, which moves vint by volts through R1 and saturates A1.
      - high
      - No junction with DC bias across it on that node, gmin = 1e-15 in the simulator options with its reason beside it. R1's n-well sits on x, the reducer's input node, which a buffer holds at vref.
-     - Every bench prints vint_err_mv, and the project's rows op_* hold vint within 50 mV of vref at every corner. They are met at tt and ff in the CI run of commit e5dbf24 (schematic).
+     - Every bench prints vint_err_mv and vint_offset_mv, and the project's rows op_* hold vint within 50 mV of vref at every corner and temperature, in the sign-off run named in the README (Results). Before as_printed was given (RV-3) these rows were reported as not measured, and the CI run of commit e5dbf24 did not show them met.
    * - DR3
      - A DC step of a few hundred picoamperes saturates A1, and the linear loop alone takes seconds to bring it back. Every bench starts from the operating point, so no row sees it.
      - medium
-     - A recovery path with a target of 10 ms.
-     - Not built yet. The recovery bench and its row stand in signoff/pending.
+     - A recovery path acting on the average of vint. Three designs were tried (the notes on the recovery path among the design failures), and none yet holds the channel's operating point at every corner, so none is instantiated.
+     - The recovery decks recovery_powerup, recovery_pos, recovery_neg and recovery_zero with rows settle_ms at most 10 ms at every corner at 0 and 70 C. They run in CI and stand in signoff/pending.
    * - DR4
      - A pfet_01v8 pair in A2 has no tail headroom at vcm = vdd/2 at ss, 1.7 V and 0 C. An nfet_01v8 pair would need about 2,500 um2 per device for flicker noise.
      - medium
@@ -41,12 +41,12 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
      - A supply step moves vh's reference and the reducer's input node by different fractions of vdd and drives about 0.4 nA into iin at 5 nA DC input.
      - medium
      - vh's reference and the reducer's input node come from one node: H's input and the buffer that holds the reducer's input node both take vref.
-     - The supply step of the recovery bench, not built yet (signoff/pending).
+     - The recovery deck recovery_supply, a 50 mV supply step at 5 nA, with its settle_ms row, in CI and in signoff/pending with the recovery path.
    * - DR7
      - The locked limits are of kind models, so a configuration of kind analog cannot include them, and DRC, LVS and extraction of the drawn cells would be judged nowhere.
      - medium
-     - signoff/core.toml of kind analog repeats the three corners and holds rows of its own for the drawn cells.
-     - Not built yet, because no cell is drawn. It stands in signoff/pending.
+     - signoff/core.toml of kind analog repeats the three corners and holds one row of its own for each drawn cell (integrator_flatness, reset_loop_operating_point).
+     - `signoff run signoff/core.toml` in CI, with DRC, LVS and extraction of the integrator and the reset loop and a planted layout fault, in the sign-off run named in the README (Results).
    * - DR8
      - A signed error meets a lone maximum only by being negative, for example at 0 C where res_high_po is 1.3% low.
      - low
@@ -65,15 +65,60 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - R2-1
      - Trimmed gain and bandwidth are bound on the extracted core, but they are only run on schematics. 50 fF of wiring across Ci at ff leaves 3.7% of gain error that no code corrects.
      - high
-     - The drawn core's configuration of kind analog runs the trim and bandwidth benches on the whole channel with both drawn cells extracted, at the locked limits, corners, temperatures and supplies.
-     - Not built yet, because no cell is drawn. It stands in signoff/pending.
+     - The integrator and the reset loop have their layout keys in signoff/cortia.toml, so every bench that instantiates cortia_channel, the trim and ac benches among them, simulates both cells extracted.
+     - Rows zt_trim_27c, zt_trim_span and bandwidth on the extracted core in the sign-off run named in the README (Results).
    * - R2-2
      - A window comparator that speeds up H acts on vint swings of 75 mV, which a 10 kHz signal of 2.4 nA peak already makes. The reset loop then injects current at the signal frequency.
      - medium
-     - Recovery must act on the average of vint, or only after a saturation longer than a signal half cycle, and the channel must stay idle and keep its gain at 14 nA peak, 10 kHz.
-     - Not built yet. The rule is part of the recovery path's description, and the transient check stands in signoff/pending.
+     - R1 takes the average of vint from a gm-C follower with its pole near 500 Hz, so a tone no longer reaches it (R1 rectified a large tone), and any recovery path must act on that average.
+     - The idle deck, a ramped 14 nA tone at 10 kHz on 5 nA against a 1 nA tone, with the project's row recovery_idle at most 2% at every corner at 0 and 70 C, in the sign-off run named in the README (Results).
    * - R2-3
      - Every locked bench starts from the solved operating point, so a channel that latches after power-up or a 5 nA step still passes.
      - medium
      - A row of the project's own, recovery.settle_ms at most 10 ms at every corner in CI, covering the supply ramp and both 5 nA steps.
-     - Not built yet. It stands in signoff/pending.
+     - The recovery decks and their settle_ms rows run in CI and stand in signoff/pending until a recovery path holds (DR3).
+   * - RV-1
+     - At ss every bench stops with NaN at every node. reset_bias's xmb_na (nfet_01v8, w=0.42, l=20) falls in a BSIM4 bin whose Pclm is negative at ss only, and signoff's start-up file turns the model check off.
+     - high
+     - xmb_na is w=0.5. A test runs the whole channel's operating point at tt, ss and ff at 0 and 70 C with the model check on and fails on any fatal parameter.
+     - tests/test_model_bins.py in `make test`, and every row's ss figure in the sign-off run named in the README (Results).
+   * - RV-2
+     - At ss and 0 C the references settle far from their taps and vint 545 mV from vref, which was read as references without a DC definition.
+     - high
+     - The state was a latch of the reset loop through R1: with vint at the rail R1 carried microamperes into H's summing node, whose junction to x then fed the buffer that sinks iin. R1's input is clamped about 0.2 V above x (Latch of the reset loop through R1). With the clamp the diode-pair filters hold vref, vcm and vcmi within 0.65, 1.8 and 0.4 mV of their taps at ss and 0 C. Replica-biased chains were tried and not kept (Reference filters and the false state at ss). After power-up the references settle in a time of the order of a second, which stays open.
+     - The op_* rows at every corner and temperature, the trim mismatch rows at tt and 70 C, and the recovery deck recovery_powerup, in the sign-off run named in the README (Results).
+   * - RV-3
+     - vint_offset_mv near 0.01 mV against a 50 mV limit is read as a figure without its unit prefix, so the op_* rows are not measured at any corner, while this table called them met.
+     - medium
+     - Every bench that prints vint_offset_mv lists it in as_printed, and the line of DR2 is corrected.
+     - The op_* rows in the sign-off run named in the README (Results).
+   * - RV-4
+     - 56 fA/rtHz at ff and 70 C against 60, with the reset path at 31 fA/rtHz against 22 budgeted.
+     - medium
+     - The terms are listed by block at tt, ss and ff (Input noise at 10 kHz). The largest, the reset path's nmos output device, is not cut, because its fix changes the drawn reducer. It stands in signoff/pending.
+     - Rows input_noise and input_noise_stretch, and the noise_terms bench.
+   * - R3-1
+     - An extracted cell is flat, so nodesets inside a drawn cell name nodes that no longer exist, and ngspice drops them with a warning.
+     - high
+     - Nodesets only on cortia_channel's nets and its ports. Every channel bench runs bench/nodeset_check.py, which fails the run on a dropped nodeset, and the trim bench does the same check itself. A failed gmin stepping is retried in the deck with other step factors while vint is off vref, and op_retries is printed.
+     - tests/test_nodeset_check.py, and every bench of the sign-off run named in the README (Results).
+   * - R3-2
+     - The loop and stab benches rebuild the channel from sub-blocks, so they never see the drawn cells or a recovery path inside reset_loop.
+     - high
+     - The loop bench opens the reset loop between the reset_loop cell's output and the integrator's input in a bench copy of cortia_channel that instantiates the four cells by name. A1's and H's loops close inside the drawn cells, so the stab bench keeps its copies of the sub-blocks on the schematic, and tests check that the copies repeat the cells.
+     - Rows pm_reset_loop_zero and pm_reset_loop_5na on the extracted cells, rows pm_integrator and pm_reset_amplifier on the schematic, and tests/test_netlists.py.
+   * - R3-3
+     - A recovery path that releases at the edge of saturation cannot meet 10 ms after power-up at zero input, because the linear loop needs 9 to 15 ms from 0.45 V to 50 mV.
+     - high
+     - The recovery path acts on the average of vint and releases inside about 30 mV. Not built yet (DR3).
+     - The recovery decks, in signoff/pending.
+   * - R3-4
+     - A tone that starts at zero phase leaves vint's mean off vref by I/(wCi), 31.8 mV for the tran bench's 1 nA.
+     - medium
+     - The tran bench ramps its tone over two periods and the idle and recovery decks over five, and each prints vint's mean against vref over its measuring window.
+     - The tran bench (vint_mean_mv) and the idle deck in the sign-off run named in the README (Results).
+   * - R3-5
+     - About 61 ms of whole-channel transient at a 0.2 us bound would double CI's time.
+     - medium
+     - The sequence is split into five decks that start from their own operating point and run in parallel, at a 2 us bound.
+     - The CI time in the README.
