@@ -98,7 +98,7 @@ proc device {name type w l nf x ytop} {
 # left, and the inner ones stay its own nodes. The row grows downwards
 # where its tracks need more room than its widest device.
 proc row {ybottom devices tracks gates {gap 1.0}} {
-    global row_x trunk_x taps
+    global row_x trunk_x taps lines line_end
     set height 0
     foreach device $devices {
         lassign $device name type w
@@ -125,6 +125,7 @@ proc row {ybottom devices tracks gates {gap 1.0}} {
     set x $row_x
     foreach device $devices {
         lassign $device name type w l nf even odd gate wiring
+        set lines($name) [concat [array get y] [array get g]]
         set geometry [device $name $type $w $l $nf $x $ytop]
         set stripes [dict get $geometry stripes]
         set i 0
@@ -149,6 +150,7 @@ proc row {ybottom devices tracks gates {gap 1.0}} {
         set x [expr {$x + [dict get $geometry width] + $gap}]
     }
     set end [expr {$x - $gap + 0.3}]
+    foreach device $devices {set line_end([lindex $device 0]) $end}
 
     foreach net [concat $tracks $gates] yy [concat [lmap n $tracks {set y($n)}] [lmap n $gates {set g($n)}]] {
         set start [expr {[info exists trunk_x($net)] ? $trunk_x($net) - 0.5 : $row_x - 0.3}]
@@ -156,6 +158,24 @@ proc row {ybottom devices tracks gates {gap 1.0}} {
         if {[info exists trunk_x($net)]} {lappend taps($net) $yy}
     }
     return [list [expr {$gatetop + 0.3}] [array get y] $end]
+}
+
+# a local net's tracks in the rows of the given devices, joined on metal3
+# near the right end of the shortest of those rows
+proc jumper {net devices} {
+    global lines line_end
+    set x {}
+    set ys {}
+    foreach name $devices {
+        lappend x [expr {$line_end($name) - 0.5}]
+        foreach {track yy} $lines($name) {
+            if {$track eq $net} {lappend ys $yy}
+        }
+    }
+    set x [tcl::mathfunc::min {*}$x]
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x-0.3}] [expr {[lindex $ys 0]-0.3}] [expr {$x+0.3}] [expr {[lindex $ys end]+0.3}]
+    foreach yy $ys {via2 $x $yy}
 }
 
 # rows in one tap ring with a tap strip between every two, the ring

@@ -13,7 +13,7 @@ catch {cellname delete (UNNAMED)}
 
 # h's summing node has its trunk between vss and vref, away from vint,
 # because any capacitance from sum to vint adds to the 34 fF of c1
-channel {vdd ibias ih pt nt p1 p2 p3 p4 vgr x ga gb gnf gpf dn dp iin htail d1 d2 o1 vb vh vint vss sum vref}
+channel {vdd ibias ih pt nt p1 p2 p3 p4 vgr x clamp ga gb gnf gpf dn dp iin htail d1 d2 o1 vb vh vint vss sum vref vavg}
 
 # 24:1 reducer, five rows of five units with the output unit in the middle
 # and a shorted dummy at each end of a row
@@ -100,15 +100,43 @@ lassign [region n vdd [expr {$top + 2.0}] [concat {
 lappend right $edge
 
 # wells on x: the r1 gate's diode units, then r1 and the class-ab pmos follower.
-# r1 has its own short row, so that its vint and sum tracks stay short.
+# r1 has its own short row, so that its lim and sum tracks stay short.
 lassign [region n x [expr {$top + 2.0}] {
     {{{xa pfet_01v8 2 2 16 x p1 p1}} {x p1} {p1}}
     {{
-        {xr1 pfet_01v8 2 2 1 vint sum vgr}
+        {xr1 pfet_01v8 2 2 1 lim sum vgr}
         {xf_p pfet_01v8_lvt 2 1 1 x dn gpf}
-    } {x vint dn sum} {vgr gpf} 2.0}
+    } {x lim dn sum} {vgr gpf} 2.0}
 }] top edge
 lappend right $edge
+
+# nmos of r1's clamp and the averager, right above r1. The clamp row is
+# short and lowest, so that lim reaches r1 over a few microns.
+lassign [region p vss [expr {$top + 2.0}] {
+    {{
+        {xlim nfet_01v8 2 2 1 vavg lim clamp}
+        {xclamp_replica nfet_01v8 2 2 1 clamp x clamp}
+        {xclamp_return nfet_01v8 2 4 1 x vss nt}
+    } {vss vavg clamp x lim} {clamp nt}}
+    {{
+        {xavg_in nfet_01v8 2 4 1 vavg_mirror vavg_tail vint}
+        {xavg_fb nfet_01v8 2 4 1 vavg vavg_tail vavg}
+        {xavg_tail nfet_01v8 1 20 1 vavg_tail vss nt}
+    } {vss vavg_mirror vavg_tail vavg} {nt vint vavg}}
+}] top edge
+lappend right $edge
+jumper lim {xr1 xlim}
+
+# the averager's mirror and the clamp source on vdd
+lassign [region n vdd [expr {$top + 2.0}] {
+    {{
+        {xavg_diode pfet_01v8 2 4 1 vavg_mirror vdd vavg_mirror}
+        {xavg_out pfet_01v8 2 4 1 vavg vdd vavg_mirror}
+        {xclamp_source pfet_01v8 2 4 1 clamp vdd pt}
+    } {vdd vavg_mirror vavg clamp} {vavg_mirror pt}}
+}] top edge
+lappend right $edge
+jumper vavg_mirror {xavg_in xavg_diode}
 
 # h's input pair on its tail, in abba order
 lassign [region n htail [expr {$top + 2.0}] {
@@ -184,7 +212,30 @@ set y [mim xcc 22.4 $cap_x $y "" vh]
 # the buffer's capacitor
 set y [mim xcb 22.4 $cap_x $y vb vss]
 
-# the space above the capacitors is kept for the recovery path
+# the averager's mos capacitor in a tap ring of its own above cb. Its row is
+# drawn with the trunks hidden, so that its tracks stay inside the ring, and
+# the ring and the gate track reach the trunks of vss and vavg on metal4.
+set saved_row_x $row_x
+set saved_trunks [array get trunk_x]
+array unset trunk_x
+set row_x [expr {$cap_x + 1.8}]
+lassign [row [expr {$y + 1.8}] {{xavg_cap nfet_01v8 10 10 5 vss vss vavg}} {vss} {vavg}] top tracks end
+array set trunk_x $saved_trunks
+ring p $cap_x $y [expr {$end + 1.0}] [expr {$top + 1.1}]
+set vss_y [dict get $tracks vss]
+rect metal2 [expr {$cap_x + 0.1}] [expr {$vss_y - 0.2}] $row_x [expr {$vss_y + 0.2}]
+via1 [expr {$cap_x + 0.3}] $vss_y
+stack [expr {$cap_x + 3.0}] [expr {$y + 0.3}]
+route vss [expr {$y + 0.3}] [expr {$cap_x + 3.0}]
+set gate_y [dict get $lines(xavg_cap) vavg]
+via2 $row_x $gate_y
+square metal3 $row_x $gate_y 0.3
+via3 $row_x $gate_y
+square metal4 $row_x $gate_y 0.3
+route vavg $gate_y $row_x
+set row_x $saved_row_x
+
+# the space above the averager's capacitor is kept for the recovery path
 
 trunks
 ports {vint iin vref ibias vdd vss}

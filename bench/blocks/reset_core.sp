@@ -31,6 +31,10 @@ xdut vint iret vref ibias vdd 0 reset_loop
 .nodeset v(xdut.xbias.p1)={vdd/2-0.7} v(xdut.xbias.p2)={vdd/2+0.13} v(xdut.xbias.p3)={vdd/2-0.52}
 .nodeset v(xdut.xbias.p4)={vdd/2+0.3} v(xdut.vgr)={vdd/2-0.35} v(xdut.pt)={vdd-0.9}
 .nodeset v(xdut.nt)=0.44 v(ibias)=0.62
+* the averager and r1's clamp, without which Newton fails at ss and the transient
+* fallback leaves the stand-in a1 saturated
+.nodeset v(xdut.vavg)={vdd/2} v(xdut.xnet.lim)={vdd/2} v(xdut.clamp)={vdd/2+0.6}
+.nodeset v(xdut.xavg.vavg_mirror)={vdd-0.72} v(xdut.xavg.vavg_tail)={vdd/2-0.43}
 
 .control
 save vint vref xdut.vh xdut.x vdd#branch vret#branch
