@@ -25,9 +25,26 @@ vd0 d0 0 0
 xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
 
 .control
+* a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
+* so the stepping is retried with other step factors when vint is found off vref
+set retries = 0
 save out xdut.vint xdut.vref
 op
 let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+if abs(vint_err) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(vint_err) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
 let vint_offset = abs(vint_err)
 echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
@@ -42,6 +59,23 @@ let mean_large_mv = mean(v(xdut.vint) - v(xdut.vref))*1000
 
 alterparam tone=1n
 reset
+* reset restores the deck's options, so the stepping is retried here too
+op
+let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+if abs(vint_err) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(vint_err) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
 tran 1u 1.7m 0.7m 1u
 linearize out xdut.vint xdut.vref
 let phase = 2*pi*1e4*time
@@ -58,5 +92,6 @@ echo "mean_large_mv = $&mean_large_mv"
 echo "mean_small_mv = $&mean_small_mv"
 echo "idle_change_signed_pct = $&idle_change_signed_pct"
 echo "idle_change_pct = $&idle_change_pct"
+echo "op_retries = $retries"
 .endc
 .end

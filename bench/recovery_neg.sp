@@ -9,6 +9,7 @@ cortia recovery_neg: dc input stepped from +5 to -5 nA, settling of vint
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
+.param dc_side=0
 iin 0 iin pwl(0 {dc_side*5n} 100u {dc_side*5n} 101u -5n)
 cs iin 0 2p
 cl out 0 5p
@@ -22,14 +23,32 @@ vd0 d0 0 0
 xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
 
 .control
+* a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
+* so the stepping is retried with other step factors when vint is found off vref
+set retries = 0
 save xdut.vint xdut.vref
 alterparam dc_side = 1
 reset
 op
 let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+if abs(vint_err) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(vint_err) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
 let vint_offset = abs(vint_err)
 echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
+echo "op_retries = $retries"
 
 * settled once vint stays within 50 mV of vref to the end of the run, which must itself end settled
 tran 2u 15.1m 0 2u
@@ -40,6 +59,13 @@ let outside = (error gt 0.05)*after
 let index = vector(length(time))
 let last = vecmax(outside*index)
 let settle_ms = (time[last] - 100u)*1e3
+if settle_ms lt 0
+  let settle_ms = 0
+end
+* a run that stops short or ends outside the window has not settled
+if time[length(time) - 1] lt 15.1m*0.999
+  let settle_ms = 1000
+end
 if outside[length(time) - 1] > 0
   let settle_ms = 1000
 end

@@ -32,6 +32,13 @@ let outside = (error gt 0.05)*after
 let index = vector(length(time))
 let last = vecmax(outside*index)
 let settle_ms = (time[last] - 100u)*1e3
+if settle_ms lt 0
+  let settle_ms = 0
+end
+* a run that stops short or ends outside the window has not settled
+if time[length(time) - 1] lt 15.1m*0.999
+  let settle_ms = 1000
+end
 if outside[length(time) - 1] > 0
   let settle_ms = 1000
 end

@@ -10,6 +10,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 
 * the tone's amplitude rises over five whole periods from 10.1 ms, so vint's mean stays on vref
+.param dc_side=0
 iin 0 iin pwl(0 {dc_side*5n} 100u {dc_side*5n} 101u 0)
 btone 0 iin i = 1n*min(max((time - 10.1m)/0.5m, 0), 1)*sin(2*pi*10k*(time - 10.1m))
 iac 0 iin dc 0 ac 1
@@ -25,14 +26,32 @@ vd0 d0 0 0
 xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
 
 .control
+* a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
+* so the stepping is retried with other step factors when vint is found off vref
+set retries = 0
 save out xdut.vint xdut.vref
 alterparam dc_side = -1
 reset
 op
 let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+if abs(vint_err) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(vint_err) gt 50
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
 let vint_offset = abs(vint_err)
 echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
+echo "op_retries = $retries"
 
 * settled once vint stays within 50 mV of vref to the end of the run, which must itself end settled
 tran 2u 11.1m 0 2u
@@ -43,6 +62,13 @@ let outside = (error gt 0.05)*after
 let index = vector(length(time))
 let last = vecmax(outside*index)
 let settle_ms = (time[last] - 100u)*1e3
+if settle_ms lt 0
+  let settle_ms = 0
+end
+* a run that stops short or ends outside the window has not settled
+if time[length(time) - 1] lt 11.1m*0.999
+  let settle_ms = 1000
+end
 if outside[length(time) - 1] > 0
   let settle_ms = 1000
 end
