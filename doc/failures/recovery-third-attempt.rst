@@ -12,8 +12,9 @@ stepping, the path was instantiated in reset_loop again as
 find what still breaks the operating point.
 
 It was not kept. No variant held the channel's operating point at every
-corner, and the one variant that came close does not recover a 5 nA step,
-because nothing carries the damper's current over to vh.
+corner. The damper alone does not recover a 5 nA step, because nothing carries
+its current over to vh, and a boost of H's integral path that does (variant F)
+recovers it at tt and 70 C but is slow at zero input.
 
 Variants
 --------
@@ -36,6 +37,7 @@ D       B with the fade moved from the tail to the loads: xpair_fade 19
         parallel with xpair_diode_a and xpair_diode_b, which take the
         pair's current when hold is low
 E       damper removed, mover and switch kept                        22
+F       D with a boost of H's integral path, described below         26
 ======= ============================================================ ===========
 
 Operating point
@@ -127,19 +129,62 @@ its gate and both diffusions at 0.95 V). R1 turns such a
 current into tens of millivolts of vint, so every device on the summing node
 must keep its junctions in a well on x, which needs the switch.
 
-Other arrangement considered
-----------------------------
+Boost of the integral path
+--------------------------
 
-A conductance from vint into the summing node, scaled with the damper's tail,
-would carry the damper's current over to vh without an offset of its own,
-because it passes no current when vint equals the summing node. The channel
-would then have exactly one DC state, with vint held at vref by H's integral
-path whatever the damper carries. Its conductance must fade with the damper,
-because with a loop conductance G and a damper conductance gd it may not
-exceed (gd + k·G)²·C2/(1.5·G·Ci) without losing the reset loop's phase margin,
-and it needs a pfet in a well on x, a clamp of its vint side below x + 0.6 V,
-and a gate bias whose current returns through x. That adds eight devices with
-floating nodes of their own when idle, and it was not simulated.
+A conductance from vint into the summing node carries the damper's current
+over to vh without an offset of its own, because it passes no current when
+vint equals the summing node. The channel then has exactly one DC state, with
+vint held at vref by H's integral path whatever the damper carries. The
+conductance must fade with the damper, because with a loop conductance G and a
+damper conductance gd it may not exceed (gd + k·G)²·C2/(1.5·G·Ci) without
+losing the reset loop's phase margin.
+
+Variant F is D with such a boost, seven devices more (26 in all) and the
+clamp level as a new port of the path.
+
+================ ============================================================
+Device           Connection
+================ ============================================================
+xboost_copy_a    pfet w=1 l=2, gate pair_a, drain bsum
+xboost_copy_b    pfet w=1 l=2, gate pair_b, drain bsum
+xboost_diode     nfet w=1 l=2, diode on bsum
+xboost_sink      nfet w=1 l=2, gate bsum, drain bgate
+xboost_replica   pfet w=2 l=2, diode on bgate, source and well on x
+xboost_lim       nfet w=2 l=2, drain vint, gate clamp, source blim
+xboost           pfet w=1 l=20, gate bgate, between blim and sum, well on x
+================ ============================================================
+
+The replica sets bgate one gate-source voltage below x at the damper's current,
+so the boost passes about a twentieth of it, and xboost_lim keeps its vint side
+below x + 0.2 V, where its junction in the well on x cannot conduct.
+
+================ ====== ============================================= =========
+Testbench        Corner Result                                        Retries
+================ ====== ============================================= =========
+dcin             tt 0   620, 12, -0.05 mV, zt_change_db 50.6          2
+dcin             tt 70  within 0.75 mV, zt_change_db 0.022            2
+dcin             ss 0   -0.09, 18, 1658 mV, zt_change_db 23.0         3
+dcin             ss 70  within 1.3 mV, zt_change_db 0.018             0
+dcin             ff 0   within 0.17 mV, zt_change_db 0.002            2
+dcin             ff 70  within 0.66 mV, zt_change_db 0.022            0
+recovery_pos     tt 0   no operating point (vref collapsed)           2
+recovery_pos     tt 70  settled in 0.82 ms, ended -0.9 mV             0
+recovery_zero    tt 0   settled in 10.7 ms, ended 1.1 mV, tone -41%   0
+recovery_zero    tt 70  not settled, ended 120 mV                     2
+recovery_powerup tt 0   settled in 14.9 ms, ended -0.3 mV             none
+recovery_powerup tt 70  settled in 14.1 ms, ended 31.7 mV             none
+================ ====== ============================================= =========
+
+These runs are from the schematic, each made as ``signoff sim
+signoff/cortia.toml BENCH --corner CORNER --schematic`` with F in place. The
+boost carries a 5 nA step over to vh within a millisecond, which the damper
+alone (D) does not do. At zero input it is slow, because the transfer
+time is C2·gd/(g·G) with the boost's conductance g, about 3 ms at G0, and vint
+hovers at the window's edge meanwhile. F also fails the operating point at tt
+and ss at 0 C, and it is not idle at the operating point, because bgate is held
+only by leakage and settled 0.37 V below x at tt and 70 C, where the boost's
+7.3 pS outweighs R1's 1.3 pS and moves the reset loop's zero.
 
 Testbench check
 ---------------
@@ -153,5 +198,8 @@ Open
 ----
 
 The recovery path stays out of reset_loop. Its idle state must leave no node
-that only leakage defines, and the transfer of the damper's current to vh must
-reach the summing node without a switch that Newton can leave half on.
+that only leakage defines (bgate and bsum in F, the pair's tail in B), the
+transfer of the damper's current to vh must reach the summing node without a
+switch that Newton can leave half on, and the boost must be faster at zero
+input. Every channel testbench also needs a check of vref, as the recovery and
+idle testbenches now have.
