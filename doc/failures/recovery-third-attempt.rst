@@ -34,8 +34,8 @@ C       B with the gate of xpair_fade on vdd, so the tail never      20
 D       B with the fade moved from the tail to the loads: xpair_fade 19
         and the idle inverter removed, xpair_tail's source on vss,
         and two pfets (w=1 l=2, gate on hold, source on vdd) in
-        parallel with xpair_diode_a and xpair_diode_b, which take the
-        pair's current when hold is low
+        parallel with xpair_diode_a and xpair_diode_b, which take
+        the pair's current when hold is low
 E       damper removed, mover and switch kept                        22
 F       D with a boost of H's integral path, described below         26
 ======= ============================================================ ===========
