@@ -95,8 +95,8 @@ Recovery
 --------
 
 B and D hold the operating point at tt at both temperatures, and the recovery
-testbenches were run on D, which has no node that only leakage defines in the
-pair (schematic,
+testbenches were run on D, whose pair keeps its tail current when idle
+(schematic,
 ``signoff sim signoff/cortia.toml BENCH --corner tt --schematic``).
 
 ================= ====== ========= ============ =============
@@ -123,10 +123,9 @@ Leakage on the summing node
 
 A mover whose drains sit on the summing node without a switch would avoid the
 switch's floating node. A w=1 l=20 nfet with its drain and source at 0.95 V
-over a grounded body leaks 0.27 pA, and a w=1 l=2 pfet in a
-well on vdd leaks 0.21 pA (schematic of the device alone, ff models at 70 C,
-its gate and both diffusions at 0.95 V). R1 turns such a
-current into tens of millivolts of vint, so every device on the summing node
+over a grounded body leaks 0.27 pA, and a w=1 l=2 pfet in a well on vdd leaks
+0.21 pA (schematic of the device alone, ff models at 70 C, its gate and both
+diffusions at 0.95 V). R1 turns such a current into tens of millivolts of vint, so every device on the summing node
 must keep its junctions in a well on x, which needs the switch.
 
 Boost of the integral path
