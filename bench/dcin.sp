@@ -25,25 +25,30 @@ xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
 
 .control
 * a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
-* so the stepping is retried with other step factors when vint is found off vref
+* so the stepping is retried with other step factors when vint is found off vref. vref itself
+* is checked against vdd/2 too, because a collapsed reference can leave vint beside it.
 set retries = 0
 
 * zero, then +5 nA and -5 nA into iin
 op
 let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
-if abs(err_zero) gt 50
+if abs(err_zero) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=3
   op
   let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
 end
-if abs(err_zero) gt 50
+if abs(err_zero) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
   op
   let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
+end
+* a collapsed reference is no operating point, whatever vint reads against it
+if abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let err_zero = 1000
 end
 set err_zero = "$&err_zero"
 ac lin 1 10k 10k
@@ -54,19 +59,23 @@ alterparam dc_side = 1
 reset
 op
 let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
-if abs(err_pos) gt 50
+if abs(err_pos) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=3
   op
   let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
 end
-if abs(err_pos) gt 50
+if abs(err_pos) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
   op
   let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
+end
+* a collapsed reference is no operating point, whatever vint reads against it
+if abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let err_pos = 1000
 end
 set err_pos = "$&err_pos"
 ac lin 1 10k 10k
@@ -77,19 +86,23 @@ alterparam dc_side = -1
 reset
 op
 let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
-if abs(err_neg) gt 50
+if abs(err_neg) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=3
   op
   let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
 end
-if abs(err_neg) gt 50
+if abs(err_neg) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
   op
   let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
+end
+* a collapsed reference is no operating point, whatever vint reads against it
+if abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let err_neg = 1000
 end
 set err_neg = "$&err_neg"
 ac lin 1 10k 10k

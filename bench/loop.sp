@@ -39,26 +39,31 @@ cw3 out 0 20f
 
 .control
 * a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
-* so the stepping is retried with other step factors when vint is found off vref
+* so the stepping is retried with other step factors when vint is found off vref. vref itself
+* is checked against vdd/2 too, because a collapsed reference can leave vint beside it.
 set retries = 0
 
 * each dc input: voltage injected, then current injected, then
 * t = (tv ti - 1)/(tv + ti + 2) with tv = -v(a)/v(b) and ti = i_a/i_b
 op
 let err_zero = (v(vint) - v(vref))*1000
-if abs(err_zero) gt 50
+if abs(err_zero) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=3
   op
   let err_zero = (v(vint) - v(vref))*1000
 end
-if abs(err_zero) gt 50
+if abs(err_zero) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
   op
   let err_zero = (v(vint) - v(vref))*1000
+end
+* a collapsed reference is no operating point, whatever vint reads against it
+if abs(v(vref) - v(vdd)/2) gt 0.05
+  let err_zero = 1000
 end
 set err_zero = "$&err_zero"
 alter @vinj_r[acmag] = 1
@@ -83,19 +88,23 @@ alterparam dc_side = 1
 reset
 op
 let err_pos = (v(vint) - v(vref))*1000
-if abs(err_pos) gt 50
+if abs(err_pos) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=3
   op
   let err_pos = (v(vint) - v(vref))*1000
 end
-if abs(err_pos) gt 50
+if abs(err_pos) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
   op
   let err_pos = (v(vint) - v(vref))*1000
+end
+* a collapsed reference is no operating point, whatever vint reads against it
+if abs(v(vref) - v(vdd)/2) gt 0.05
+  let err_pos = 1000
 end
 set err_pos = "$&err_pos"
 alter @vinj_r[acmag] = 1
@@ -120,19 +129,23 @@ alterparam dc_side = -1
 reset
 op
 let err_neg = (v(vint) - v(vref))*1000
-if abs(err_neg) gt 50
+if abs(err_neg) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=3
   op
   let err_neg = (v(vint) - v(vref))*1000
 end
-if abs(err_neg) gt 50
+if abs(err_neg) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
   op
   let err_neg = (v(vint) - v(vref))*1000
+end
+* a collapsed reference is no operating point, whatever vint reads against it
+if abs(v(vref) - v(vdd)/2) gt 0.05
+  let err_neg = 1000
 end
 set err_neg = "$&err_neg"
 alter @vinj_r[acmag] = 1

@@ -23,23 +23,28 @@ xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
 
 .control
 * a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
-* so the stepping is retried with other step factors when vint is found off vref
+* so the stepping is retried with other step factors when vint is found off vref. vref itself
+* is checked against vdd/2 too, because a collapsed reference can leave vint beside it.
 op
 let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
 set retries = 0
-if abs(vint_err) gt 50
+if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   set retries = 1
   option gminfactor=3
   op
   let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
 end
-if abs(vint_err) gt 50
+if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   set retries = 2
   option gminfactor=6
   op
   let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
 end
 let vint_offset = abs(vint_err)
+* a collapsed reference is no operating point, whatever vint reads against it
+if abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let vint_offset = 1000
+end
 echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
 echo "op_retries = $retries"
