@@ -1,0 +1,8 @@
+Return path out of headroom at ss, 0 C and -5 nA
+================================================
+
+In the sign-off run of commit 589743a the reset loop's phase margin at -5 nA was 51.1 deg at ss and 0 C, against 87 to 90 deg at every other corner, with the loop's crossover at 21 Hz in place of about 220 Hz. The row (45 deg) is met, but the design target of 55 deg is not.
+
+At -5 nA the reducer's pmos side sources the input current, so its 24 diode units carry 120 nA. At ss, 1.7 V and 0 C their source-gate voltage is about 0.89 V, which puts dp at 0.81 V, below vref (0.85 V). The nmos follower xf_n that feeds dp from x then has no drain-source voltage left, the buffer's output vb runs to the rail, and x sits 38 mV below vref (loop testbench at ss, -5 nA, operating point of the extracted reset loop). H still holds vint at vref, but only with the return path near the end of its range, where its transconductance is about a tenth of its value.
+
+A fix that keeps the drawn reducer's layout is a pfet_01v8_lvt diode array, whose lower threshold leaves the follower its headroom, checked against the reset path's flicker noise, which the reducer dominates (Input noise at 10 kHz). It is not made yet.
