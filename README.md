@@ -1,8 +1,8 @@
 # cortia
 
-cortia is one channel of a transimpedance front end for impedance and lock-in sensing of nanodevices and electrodes, built as a hard macro in SKY130 at 1.8 V. It gives 1 MOhm of transimpedance to beyond 1 MHz, with an input current noise of about 50 fA/rtHz at 10 kHz, and works from 1.7 to 1.9 V and from 0 to 70 C.
+cortia is one channel of a transimpedance front end for impedance and lock-in sensing of nanodevices and electrodes, built as a hard macro in SKY130 at 1.8 V. It gives 1 MOhm of transimpedance to beyond 1 MHz, with an input current noise of 41 to 56 fA/rtHz at 10 kHz over its corners, and works from 1.7 to 1.9 V and from 0 to 70 C.
 
-The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts the input current to a voltage, and a differentiator with Rd near 25 kOhm and Cd near 20 pF converts it back, so the transimpedance is Rd Cd/Ci. A DC reset loop returns the input's DC current, up to 5 nA of either sign, through pseudo-resistors and a 24:1 current reducer, so the integrator never saturates on it. The 5-bit Cd code trims the gain once in production.
+The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts the input current to a voltage, and a differentiator with Rd near 25 kOhm and Cd near 20 pF converts it back, so the transimpedance is Rd Cd/Ci. A DC reset loop returns the input's DC current, up to 5 nA of either sign, through pseudo-resistors and a 24:1 current reducer, so the integrator never saturates on it. The loop's integral path takes the mean of vint from an averager with its pole near 500 Hz, through a clamp that keeps it within about 0.2 V above vref, so that neither a large tone nor a saturated integrator reaches the pseudo-resistor R1. The 5-bit Cd code trims the gain once in production.
 
 ```
                             Ci 0.5 pF
@@ -23,7 +23,7 @@ The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts th
 | Cell | Contents | Netlist |
 |---|---|---|
 | integrator | A1, a folded-cascode OTA with a pfet_01v8_lvt input pair, and Ci of cap_mim_m3_1 | spice/integrator.sp, spice/a1_ota.sp |
-| reset_loop | H(s) around a Miller-compensated two-stage amplifier, the biased pseudo-resistors, the averager that feeds R1 with vint's mean, the back-to-back transdiodes and the 24:1 reducer | spice/reset_loop.sp, spice/h_amp.sp, spice/h_net.sp, spice/averager.sp, spice/reset_return.sp, spice/reset_bias.sp |
+| reset_loop | H(s) around a Miller-compensated two-stage amplifier, the biased pseudo-resistors, the averager that feeds R1 with vint's mean through R1's clamp, the back-to-back transdiodes and the 24:1 reducer | spice/reset_loop.sp, spice/h_amp.sp, spice/h_net.sp, spice/averager.sp, spice/reset_return.sp, spice/reset_bias.sp |
 | differentiator | A2, a two-stage Miller op-amp with a pfet_01v8_lvt pair, Rd of res_high_po, Cfd, and Cd as 15 pF plus a 5-bit bank with transmission gates | spice/differentiator.sp, spice/a2_opamp.sp, spice/cd_bank.sp |
 | bias | mirrors of the 10 uA reference current and the filtered references vcmi, vref and vcm | spice/bias.sp |
 | cortia_channel | the level above the four cells, included by the testbenches | spice/cortia_channel.sp |
@@ -42,27 +42,31 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
 
 ## Results
 
-Every figure below is from the schematic, from the whole `signoff run signoff/cortia.toml` that `bash .ci/run` made on a clean clone of commit e5dbf24, and is the worst over the corners and temperatures that the row names. The ss corner (1.7 V, res and cap high) gives no figure yet, because ngspice finds no operating point of the whole channel there, so the ss column is empty and every row stands in signoff/pending. The blocks converge at ss on their own testbenches.
+Every figure below is from the whole `signoff run signoff/cortia.toml` of commit 589743a, with the integrator and the reset loop extracted from their layouts and the bias and differentiator cells as schematics, and is the worst over the corners, temperatures and supplies that the row names. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, low), and rows that depend on temperature run at 0 and 70 C at each corner. Every locked transistor row is met at every corner.
 
-| Row | Limit | tt (0 and 70 C) | ff (1.9 V, 0 and 70 C) | ss |
+| Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| transimpedance at 10 kHz after trim, 27 C (zt_trim_27c) | at most 2% | 0.44% (code 16) | 0.61% (code 27) | no figure |
-| same, 0 and 70 C (zt_trim_span) | at most 5% | 1.89% | 2.88% | no figure |
-| same, 27 C, 8 mismatch samples (zt_trim_27c_mismatch) | at most 2% | 0.64% | | |
-| same, 0 and 70 C, 8 mismatch samples (zt_trim_span_mismatch) | at most 5% | 2.2%, and sample 2 fails at 70 C (false operating point) | | |
-| change of transimpedance between 0 and 5 nA (zt_dc_input) | below 1 dB | 0.005 dB | 0.003 dB | no figure |
-| -3 dB bandwidth with 2 pF source (bandwidth) | at least 1 MHz | 1.66 MHz | 1.97 MHz | no figure |
-| input noise at 10 kHz, 1 nA DC (input_noise) | at most 60 fA/rtHz | 45.9 | 55.0 | no figure |
-| phase margin of A1 (pm_integrator) | at least 45 deg | 108.7 | 101.9 | no figure |
-| phase margin of A2, codes 0 and 31 (pm_differentiator) | at least 45 deg | 85.4 | 76.3 | no figure |
-| phase margin of H's amplifier (pm_reset_amplifier) | at least 45 deg | 83.3 | 81.3 | no figure |
-| phase margin of the reset loop at 0 nA (pm_reset_loop_zero) | at least 45 deg | 76.3 | 77.2 | no figure |
-| phase margin of the reset loop at 5 nA (pm_reset_loop_5na) | at least 45 deg | 88.2 | 88.0 | no figure |
-| transimpedance from a transient, code 16 (function_typical) | 0.95 to 1.05 MOhm | 0.995 MOhm | | |
-| same, untrimmed (function) | 0.75 to 1.25 MOhm | 0.995 MOhm | 0.876 MOhm | no figure |
+| transimpedance error after trim, 27 C, 1.7 to 1.9 V (zt_trim_27c) | at most 2% | 0.08% | 0.41% | 0.64% |
+| same, 0 and 70 C, 1.7 and 1.9 V (zt_trim_span) | at most 5% | 2.30% | 2.73% | 2.90% |
+| same, 27 C, 8 mismatch samples (zt_trim_27c_mismatch) | at most 2% | 0.30% | | |
+| same, 0 and 70 C, 8 mismatch samples (zt_trim_span_mismatch) | at most 5% | 2.49% | | |
+| change of transimpedance between 0 and 5 nA (zt_dc_input) | below 1 dB | 0.005 dB | 0.006 dB | 0.005 dB |
+| -3 dB bandwidth with 2 pF source (bandwidth) | at least 1 MHz | 1.62 MHz | 1.37 MHz | 1.92 MHz |
+| input noise at 10 kHz, 1 nA DC (input_noise) | at most 60 fA/rtHz | 46.9 | 43.3 | 56.3 |
+| phase margin of A1 (pm_integrator) | at least 45 deg | 108.7 | 114.3 | 101.9 |
+| phase margin of A2, codes 0 and 31 (pm_differentiator) | at least 45 deg | 85.3 | 93.4 | 76.3 |
+| phase margin of H's amplifier (pm_reset_amplifier) | at least 45 deg | 83.5 | 85.0 | 81.5 |
+| phase margin of the reset loop at 0 nA (pm_reset_loop_zero) | at least 45 deg | 77.9 | 77.0 | 78.5 |
+| phase margin of the reset loop at 5 nA (pm_reset_loop_5na) | at least 45 deg | 88.2 | 51.1 | 87.4 |
+| transimpedance from a transient, code 16 (function_typical) | 0.95 to 1.05 MOhm | 0.984 MOhm | | |
+| same, untrimmed (function) | 0.75 to 1.25 MOhm | 0.984 MOhm | 1.096 MOhm | 0.865 MOhm |
 | supply current (supply_current) | at most 2.4 mA | 1.23 mA | | |
 
-The untrimmed transimpedance at code 16 and 27 C is 0.996 MOhm at tt and 0.857 MOhm at ff, where res_high_po is 14% low, and the trim brings both within 0.6%. The model, the trim logic and its flow are not built yet, so rows model_agreement and logic_* have no figure. The whole sign-off run took 12.6 minutes on 8 cores, and `bash .ci/run` on a clean clone took 15.4 minutes.
+The stretch rows are missed: the bandwidth is 1.37 MHz against 2 MHz at ss and 70 C, and the noise 56.3 against 40 fA/rtHz at ff and 70 C. pm_integrator and pm_reset_amplifier come from loops that close inside the drawn cells, so the stab testbench opens them in copies of the sub-blocks, on the schematic. The reset loop's margin at -5 nA, ss and 0 C is 51.1 deg, because the reducer's pmos side runs out of headroom there (Return path out of headroom at ss, 0 C and -5 nA). Every operating point holds vint within 4 mV of vref (rows op_*). The drawn core (`signoff run signoff/core.toml`, the same commit) passes DRC, LVS and extraction, with 35,115 um² for the integrator and 37,348 um² for the reset loop, and its planted layout fault is caught by LVS. The planted circuit fault (Rd a tenth of its length) is caught by the function row.
+
+The project's own rows of the same run: a 14 nA tone at 10 kHz on 5 nA of DC keeps its transimpedance within 0.12% of a 1 nA tone's at every corner (recovery_idle), and a 50 mV supply step at 5 nA moves vint by at most 39.5 mV (ff, 70 C), so it never leaves the 50 mV window (recovery_supply). The recovery path is not built. Without it, after power-up or a DC step of 5 nA the integrator stays saturated beyond the 15 ms of each recovery deck, which print 1000 ms (recovery_powerup, recovery_pos, recovery_neg, recovery_zero, recovery_tone), and the linear loop needs seconds. Three designs of the recovery path are recorded among the design failures, and these rows stand in signoff/pending.
+
+The references reach their taps through pseudo-resistor pairs, which carry only picoamperes on a large difference, so after power-up they settle in a time of the order of a second, while vint follows vref through the reset loop. The input range at 10 kHz is 14 nA peak, which swings vint by about 0.45 V, and the idle row shows it at every corner and at the crossings (Crossings of the operating ranges). The whole sign-off run took 11.1 minutes on 8 cores.
 
 ## Sign-off
 
@@ -77,7 +81,7 @@ make typical
 make test
 ```
 
-Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make layout` draws the drawn cells into build/layout, `make signoff` draws them and runs the whole sign-off, `make blocks` runs each block's own testbenches at the typical corner, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
+Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make layout` draws the drawn cells into build/layout, `make signoff` draws them and runs every configuration in signoff/ (cortia.toml for the specification's rows, core.toml for the drawn cells), `make blocks` runs each block's own testbenches at the typical corner, `make crossings` runs the crossing corners once (crossings/crossings.toml, not in CI), `make picture` renders the layout pictures in doc/, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
 
 ## Trim
 
@@ -91,6 +95,7 @@ The production trim measures the gain around 10 kHz at codes 8 and 24 at 27 C an
 | bench | the channel's testbenches, and in bench/blocks the blocks' own |
 | trim | the production trim procedure |
 | layout | the Magic scripts that draw the cells, and the script that renders their pictures |
-| tests | tests of the trim procedure and of the netlists, with their inputs in tests/cases, and the planted faults in tests/faults |
+| tests | tests of the trim procedure, the netlists, the model check and the nodeset check, with their inputs in tests/cases, and the planted faults in tests/faults |
+| crossings | the configuration of the crossing corners |
 | signoff | the sign-off configuration, the specification's limits and the pending list |
-| doc | the design review, the notes on design failures and the layout notes |
+| doc | the design review, the notes on design failures, the layout notes, the noise terms and the crossing results |
