@@ -1,6 +1,6 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BENCHES := ac dcin noise stab loop tran trim
+BENCHES := ac dcin noise stab loop tran trim idle recovery_powerup recovery_pos recovery_neg recovery_zero recovery_supply
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
@@ -11,7 +11,7 @@ CELLS := integrator reset_loop
 
 .PHONY: typical test signoff pending clean layout picture
 
-typical: $(VENV)/done
+typical: $(VENV)/done layout
 	@for bench in $(BENCHES); do signoff sim signoff/cortia.toml $$bench --corner tt || exit 1; done
 
 test: $(VENV)/done
@@ -45,7 +45,7 @@ picture: layout
 BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_ac differentiator_stab differentiator_noise differentiator_tg reset_op reset_loop_pm reset_hamp_pm reset_noise
 
 .PHONY: blocks
-blocks:
+blocks: layout
 	@for bench in $(BLOCK_BENCHES); do signoff sim signoff/cortia.toml $$bench --corner tt || exit 1; done
 
 # the crossings of the specification's ranges, run once and recorded, not in CI
