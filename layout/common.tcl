@@ -1,3 +1,18 @@
+# a fresh cell in build/layout. The old views are deleted first, because
+# load would otherwise open them and the script would paint over them.
+proc begin {cell} {
+    set build build/layout/$cell
+    file mkdir $build
+    foreach old [glob -nocomplain $build/*.mag $build.gds] {file delete $old}
+    cd $build
+    drc off
+    units internal
+    snap internal
+    box values 0 0 0 0
+    load $cell
+    catch {cellname delete (UNNAMED)}
+}
+
 # geometry, in um on the 5 nm grid
 proc grid {v} {return [expr {round($v*200)}]}
 proc rect {layer x1 y1 x2 y2} {

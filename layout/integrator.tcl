@@ -1,15 +1,6 @@
 set cell integrator
-set build build/layout/$cell
 source layout/common.tcl
-file mkdir $build
-foreach old [glob -nocomplain $build/*.mag $build.gds] {file delete $old}
-cd $build
-drc off
-units internal
-snap internal
-box values 0 0 0 0
-load $cell
-catch {cellname delete (UNNAMED)}
+begin $cell
 
 # one vertical metal3 trunk per net in the channel on the left
 channel {vss ibias fold1 fold2 pbias pcas ncas mirror vint tail iin vcmi vdd}

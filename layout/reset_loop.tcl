@@ -1,15 +1,6 @@
 set cell reset_loop
-set build build/layout/$cell
 source layout/common.tcl
-file mkdir $build
-foreach old [glob -nocomplain $build/*.mag $build.gds] {file delete $old}
-cd $build
-drc off
-units internal
-snap internal
-box values 0 0 0 0
-load $cell
-catch {cellname delete (UNNAMED)}
+begin $cell
 
 # h's summing node has its trunk between vss and vref, away from vint,
 # because any capacitance from sum to vint adds to the 34 fF of c1
