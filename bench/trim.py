@@ -187,7 +187,7 @@ def main():
 
     signed = (number["zt_trimmed_ohm"] / 1e6 - 1) * 100
     untrimmed = (number["zt_untrimmed_ohm"] / 1e6 - 1) * 100
-    offsets = [abs(number["vint_err_mv"]), abs(float(values.get("vint_err_untrimmed_mv", "nan")))]
+    offsets = [abs(number["vint_err_mv"]), abs(number["vint_err_untrimmed_mv"])]
     for code in SWEEP_CODES:
         name = f"vint_err_trim_{code}_mv"
         if name not in values:
@@ -196,7 +196,7 @@ def main():
         print(f"{name} = {values[name]}")
     print(f"vint_err_mv = {number['vint_err_mv']:.4g}")
     print(f"vint_offset_mv = {max(offsets):.4g}")
-    print(f"op_retries = {values.get('op_retries', 'nan')}")
+    print(f"op_retries = {int(number['op_retries'])}")
     print(f"code = {int(number['code'])}")
     print(f"clamped = {int(number['clamped'])}")
     print(f"zt_untrimmed_mohm = {number['zt_untrimmed_ohm'] / 1e6:.5f}")
