@@ -16,7 +16,7 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
      - At 70 C with no DC input, an unbiased pseudo-resistor that sets the zero of H conducts 20 to 60 times more than at 27 C, while the biased G0 falls 13%. The zero passes the crossover and the margin falls to 9 to 15 degrees.
      - high
      - The zero of H and G0 come from pseudo-resistors biased from one current, so their ratio is fixed by device sizes. R1 is a pfet whose gate comes from a chain of units fed from the same nanoampere line as the transdiodes, and its conductance moves 4.5 times from 0 to 70 C on the reset loop's own testbench at tt (schematic).
-     - Row pm_reset_loop_zero at 0 and 70 C at every corner (bench loop). It is met at tt and ff in the CI run of commit e5dbf24 (schematic) and has no figure at ss yet.
+     - Row pm_reset_loop_zero at 0 and 70 C at every corner (bench loop), met at every corner in the sign-off run named in the README (Results), 77.0 deg at worst (ss, 70 C), with the reset loop extracted.
    * - DR2
      - At ss, 1.7 V and 0 C, the default gmin of 1 pS across a junction on H's summing node adds about 0.9 pA, which moves vint by volts through R1 and saturates A1.
      - high
@@ -31,7 +31,7 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
      - A pfet_01v8 pair in A2 has no tail headroom at vcm = vdd/2 at ss, 1.7 V and 0 C. An nfet_01v8 pair would need about 2,500 um2 per device for flicker noise.
      - medium
      - A2's input pair is pfet_01v8_lvt, which keeps 0.235 V across its tail there on the differentiator's own testbench (bench/blocks/differentiator_ac.sp, schematic).
-     - Rows pm_differentiator and input_noise at ss and 0 C (benches stab and noise), which have no figure at ss yet.
+     - Rows pm_differentiator and input_noise at ss and 0 C (benches stab and noise), met there in the sign-off run named in the README (Results), 96.0 deg and 41.0 fA/rtHz.
    * - DR5
      - A read frame, or a frame one clock short or long, rewrites the code and moves the gain by up to 25%. sdo is unknown after reset.
      - medium
