@@ -6,7 +6,7 @@ The reset_loop cell holds H(s) (h_amp and h_net), the bias of the pseudo-resisto
 .. figure:: reset_loop_layout.png
    :width: 100%
 
-   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit d663c59. The NMOS rows are at the bottom and the PMOS rows on vdd above them. Above these are the well on x, the averager's and the clamp's NMOS region and their PMOS row on vdd, then the small wells on htail, p2, p4 and vb, with C1 at the top. C2 is at the lower right, with Cc, Rz, Cb and the averager's MOS capacitor above it. The metal3 trunks run up the left edge.
+   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit f0bdec2. The NMOS rows are at the bottom and the PMOS rows on vdd above them. Above these are the well on x, the averager's and the clamp's NMOS region and their PMOS row on vdd, then the small wells on htail, p2, p4 and vb, with C1 at the top. C2 is at the lower right, with Cc, Rz, Cb and the averager's MOS capacitor above it. The metal3 trunks run up the left edge.
 
 Placement
 ---------
@@ -95,7 +95,7 @@ Every capacitor plate reaches its trunk on metal4. The schematic's C2 of 58 um s
 Sign-off
 --------
 
-The results below are from ``signoff run signoff/core.toml`` on commit d663c59, with the reducer's larger units, which signed off both drawn cells in 40 s with the planted fault, two other configurations' runs sharing the machine. The times are for both cells together. ``make layout`` draws the reset loop in 2.8 s.
+The results below are from ``signoff run signoff/core.toml`` on commit f0bdec2, which signed off both drawn cells in 23 s with the planted fault. The times are for both cells together. ``make layout`` draws the reset loop in 2.8 s.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The results below are from ``signoff run signoff/core.toml`` on commit d663c59, 
      - 82 devices after merging (176 in the schematic) and 49 nets match, with 6 ports
      - 5 s
    * - extraction, capacitance only
-     - 2,518 fF of wiring
+     - 2,390 fF of wiring
      - 5 s
    * - row reset_loop_operating_point, extracted layout, at most 50 mV
      - 1.03 mV at tt, 0.39 mV at ss, 1.57 mV at ff
@@ -119,7 +119,7 @@ The results below are from ``signoff run signoff/core.toml`` on commit d663c59, 
 
 The row reset_loop_operating_point runs bench/blocks/reset_core.sp, which closes the cell's loop around a stand-in for A1 and Ci at zero input and prints vint - vref. Its limit is the 50 mV within which every bench of the channel must find vint before it measures. The bench gives a starting point to the averager's and the clamp's nets, because without one Newton fails at ss on the schematic and on the extracted cell alike. The same bench reads a supply current of 5.10 uA at tt, 4.78 uA at ss and 5.45 uA at ff.
 
-The channel's ac, loop and idle testbenches were run with the integrator and the reset loop extracted and the bias and differentiator cells as schematics (``signoff sim signoff/cortia.toml ac --corner tt`` and the same for loop and idle, on commit f0bdec2, before the reducer's units were enlarged; the README's results come from the present cell), and ac and loop again with ``--schematic``. They took 43 s, 97 s and 56 s on one thread each.
+The channel's ac, loop and idle testbenches were run with the integrator and the reset loop extracted and the bias and differentiator cells as schematics (``signoff sim signoff/cortia.toml ac --corner tt`` and the same for loop and idle, on commit f0bdec2), and ac and loop again with ``--schematic``. They took 43 s, 97 s and 56 s on one thread each.
 
 .. list-table::
    :header-rows: 1
