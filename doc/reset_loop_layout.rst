@@ -1,7 +1,7 @@
 Reset loop layout
 =================
 
-The reset_loop cell holds H(s) (h_amp and h_net), the bias of the pseudo-resistors (reset_bias), the averager that feeds R1 with the mean of vint, the three devices that set the clamp level of R1's input, and the return path (reset_return), which contains the transdiodes, the buffer that holds x at vref, the class-AB followers and the 24:1 reducer. It is drawn by a Magic script from the PDK's device generators with the row, tap and trunk procedures that the integrator uses (layout/common.tcl), and is built with ``make layout``. The cell is 164.0 um wide and 235.1 um high (38,545 um²). Its four MIM capacitors take 4,384 um², and C2 alone takes 3,364 um². The averager's MOS capacitor has 500 um² of gate in an island of 54.8 um by 14.0 um.
+The reset_loop cell holds H(s) (h_amp and h_net), the bias of the pseudo-resistors (reset_bias), the averager that feeds R1 with the mean of vint, the three devices that set the clamp level of R1's input, and the return path (reset_return), which contains the transdiodes, the buffer that holds x at vref, the class-AB followers and the 24:1 reducer. It is drawn by a Magic script from the PDK's device generators with the row, tap and trunk procedures that the integrator uses (layout/common.tcl), and is built with ``make layout``. The cell is 164.0 um wide and 227.8 um high (37,348 um²). Its four MIM capacitors take 4,384 um², and C2 alone takes 3,364 um². The averager's MOS capacitor has 500 um² of gate in an island of 54.8 um by 14.0 um.
 
 .. figure:: reset_loop_layout.png
    :width: 100%
@@ -57,7 +57,7 @@ The schematic's m = 5 capacitor is drawn as five fingers of one instance, which 
 Reducer
 -------
 
-Each polarity of the 24:1 reducer is a 5 by 5 array of single units (w = 2 um, l = 4 um). The units were first w = 1 um and l = 2 um. Units of the same aspect and four times the area keep the mirror ratio and leave the return path its headroom at ss with less flicker noise (Return path out of headroom at ss, 0 C and -5 nA). The output unit (xmn_out, xmp_out) sits in the middle of the middle row and the 24 diode units surround it, so both devices have their centroid at the centre of the array. A dummy unit closes each end of a row. The dummies have gate, source and drain on the rail (vss for the NMOS array, vdd for the PMOS array), so LVS drops them as shorted devices, and the schematic does not list them.
+Each polarity of the 24:1 reducer is a 5 by 5 array of single units (w = 1 um, l = 2 um). The output unit (xmn_out, xmp_out) sits in the middle of the middle row and the 24 diode units surround it, so both devices have their centroid at the centre of the array. A dummy unit closes each end of a row. The dummies have gate, source and drain on the rail (vss for the NMOS array, vdd for the PMOS array), so LVS drops them as shorted devices, and the schematic does not list them.
 
 Wiring
 ------

@@ -13,16 +13,16 @@ proc reducer {polarity rail diode} {
     set rows {}
     set unit 1
     for {set line 0} {$line < 5} {incr line} {
-        set devices [list [list xdm${polarity}_${line}l $type 2 4 1 $rail $rail $rail]]
+        set devices [list [list xdm${polarity}_${line}l $type 1 2 1 $rail $rail $rail]]
         for {set column 0} {$column < 5} {incr column} {
             if {$line == 2 && $column == 2} {
-                lappend devices [list xm${polarity}_out $type 2 4 1 iin $rail $diode]
+                lappend devices [list xm${polarity}_out $type 1 2 1 iin $rail $diode]
             } else {
-                lappend devices [list xm$polarity$unit $type 2 4 1 $diode $rail $diode]
+                lappend devices [list xm$polarity$unit $type 1 2 1 $diode $rail $diode]
                 incr unit
             }
         }
-        lappend devices [list xdm${polarity}_${line}r $type 2 4 1 $rail $rail $rail]
+        lappend devices [list xdm${polarity}_${line}r $type 1 2 1 $rail $rail $rail]
         set tracks [expr {$line == 2 ? [list $rail $diode iin] : [list $rail $diode]}]
         lappend rows [list $devices $tracks [list $diode $rail] 0.6]
     }
