@@ -69,11 +69,12 @@ set err_zero = "$&err_zero"
 alter @vinj_r[acmag] = 1
 ac dec 20 1m 100k
 let tv = -v(ret)/v(iin)
+set tv_plot = $curplot
 alter @vinj_r[acmag] = 0
 alter @iinj_r[acmag] = 1
 ac dec 20 1m 100k
 let ti = -i(vinj_r)/(1 + i(vinj_r))
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
 let tmag = mag(t)
 let tphase = cph(t)*180/pi
 meas ac fc_zero when tmag=1 fall=1
@@ -110,11 +111,12 @@ set err_pos = "$&err_pos"
 alter @vinj_r[acmag] = 1
 ac dec 20 1m 100k
 let tv = -v(ret)/v(iin)
+set tv_plot = $curplot
 alter @vinj_r[acmag] = 0
 alter @iinj_r[acmag] = 1
 ac dec 20 1m 100k
 let ti = -i(vinj_r)/(1 + i(vinj_r))
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
 let tmag = mag(t)
 let tphase = cph(t)*180/pi
 meas ac fc_pos when tmag=1 fall=1
@@ -151,11 +153,12 @@ set err_neg = "$&err_neg"
 alter @vinj_r[acmag] = 1
 ac dec 20 1m 100k
 let tv = -v(ret)/v(iin)
+set tv_plot = $curplot
 alter @vinj_r[acmag] = 0
 alter @iinj_r[acmag] = 1
 ac dec 20 1m 100k
 let ti = -i(vinj_r)/(1 + i(vinj_r))
-let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
 let tmag = mag(t)
 let tphase = cph(t)*180/pi
 meas ac fc_neg when tmag=1 fall=1

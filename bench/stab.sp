@@ -88,6 +88,7 @@ end
 echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
 echo "op_retries = $retries"
+set supply = "$&v(vdd)"
 
 * each loop: voltage injected, then current injected, then
 * t = (tv ti - 1)/(tv + ti + 2) with tv = -v(a)/v(b) and ti = i_a/i_b
@@ -96,11 +97,12 @@ echo "op_retries = $retries"
 alter @vinj_int[acmag] = 1
 ac dec 20 10 1g
 let tv = -v(int_out)/v(vint)
+set tv_plot = $curplot
 alter @vinj_int[acmag] = 0
 alter @iinj_int[acmag] = 1
 ac dec 20 10 1g
 let ti = -i(vinj_int)/(1 + i(vinj_int))
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
 let tmag = mag(t)
 let tphase = cph(t)*180/pi
 meas ac fc_int when tmag=1 fall=1
@@ -109,16 +111,18 @@ let pm = 180 + phase_int
 let pm_int = pm - 360*floor((pm + 180)/360)
 alter @iinj_int[acmag] = 0
 echo "pm_int_deg = $&pm_int"
+set fc_int = "$&fc_int"
 
 * h amplifier loop
 alter @vinj_h[acmag] = 1
 ac dec 20 10 1g
 let tv = -v(vh)/v(hfb)
+set tv_plot = $curplot
 alter @vinj_h[acmag] = 0
 alter @iinj_h[acmag] = 1
 ac dec 20 10 1g
 let ti = -i(vinj_h)/(1 + i(vinj_h))
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
 let tmag = mag(t)
 let tphase = cph(t)*180/pi
 meas ac fc_hamp when tmag=1 fall=1
@@ -127,16 +131,18 @@ let pm = 180 + phase_hamp
 let pm_hamp = pm - 360*floor((pm + 180)/360)
 alter @iinj_h[acmag] = 0
 echo "pm_hamp_deg = $&pm_hamp"
+set fc_hamp = "$&fc_hamp"
 
 * a2 loop at code 0
 alter @vinj_diff[acmag] = 1
 ac dec 20 10 1g
 let tv = -v(diff_out)/v(out)
+set tv_plot = $curplot
 alter @vinj_diff[acmag] = 0
 alter @iinj_diff[acmag] = 1
 ac dec 20 10 1g
 let ti = -i(vinj_diff)/(1 + i(vinj_diff))
-let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
 let tmag = mag(t)
 let tphase = cph(t)*180/pi
 meas ac fc_diff0 when tmag=1 fall=1
@@ -145,21 +151,24 @@ let pm = 180 + phase_diff0
 let pm_diff0 = pm - 360*floor((pm + 180)/360)
 alter @iinj_diff[acmag] = 0
 echo "pm_diff_code0_deg = $&pm_diff0"
+set pm_diff0 = "$&pm_diff0"
+set fc_diff0 = "$&fc_diff0"
 
 * a2 loop at code 31
-alter vd4 dc = $&op1.v(vdd)
-alter vd3 dc = $&op1.v(vdd)
-alter vd2 dc = $&op1.v(vdd)
-alter vd1 dc = $&op1.v(vdd)
-alter vd0 dc = $&op1.v(vdd)
+alter vd4 dc = $supply
+alter vd3 dc = $supply
+alter vd2 dc = $supply
+alter vd1 dc = $supply
+alter vd0 dc = $supply
 alter @vinj_diff[acmag] = 1
 ac dec 20 10 1g
 let tv = -v(diff_out)/v(out)
+set tv_plot = $curplot
 alter @vinj_diff[acmag] = 0
 alter @iinj_diff[acmag] = 1
 ac dec 20 10 1g
 let ti = -i(vinj_diff)/(1 + i(vinj_diff))
-let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let t = ({$tv_plot}.tv*ti - 1)/({$tv_plot}.tv + ti + 2)
 let tmag = mag(t)
 let tphase = cph(t)*180/pi
 meas ac fc_diff31 when tmag=1 fall=1
@@ -168,11 +177,11 @@ let pm = 180 + phase_diff31
 let pm_diff31 = pm - 360*floor((pm + 180)/360)
 echo "pm_diff_code31_deg = $&pm_diff31"
 
-let pm_diff = (ac6.pm_diff0 + pm_diff31 - abs(ac6.pm_diff0 - pm_diff31))/2
-let fc_diff = (ac6.fc_diff0 + fc_diff31 - abs(ac6.fc_diff0 - fc_diff31))/2
-let fc_int_mhz = ac2.fc_int/1e6
+let pm_diff = min($pm_diff0, pm_diff31)
+let fc_diff = min($fc_diff0, fc_diff31)
+let fc_int_mhz = $fc_int/1e6
 let fc_diff_mhz = fc_diff/1e6
-let fc_hamp_khz = ac4.fc_hamp/1e3
+let fc_hamp_khz = $fc_hamp/1e3
 echo "pm_diff_deg = $&pm_diff"
 echo "fc_int_mhz = $&fc_int_mhz"
 echo "fc_diff_mhz = $&fc_diff_mhz"
