@@ -64,7 +64,7 @@ Every figure below is from the whole `signoff run signoff/cortia.toml` of commit
 
 The stretch rows are missed: the bandwidth is 1.37 MHz against 2 MHz at ss and 70 C, and the noise 56.3 against 40 fA/rtHz at ff and 70 C. pm_integrator and pm_reset_amplifier come from loops that close inside the drawn cells, so the stab testbench opens them in copies of the sub-blocks, on the schematic. The reset loop's margin at -5 nA, ss and 0 C is 51.1 deg, because the reducer's pmos side runs out of headroom there (Return path out of headroom at ss, 0 C and -5 nA). Every operating point holds vint within 4 mV of vref (rows op_*). The drawn core (`signoff run signoff/core.toml`, the same commit) passes DRC, LVS and extraction, with 35,115 um² for the integrator and 37,348 um² for the reset loop, and its planted layout fault is caught by LVS. The planted circuit fault (Rd a tenth of its length) is caught by the function row.
 
-The project's own rows of the same run: a 14 nA tone at 10 kHz on 5 nA of DC keeps its transimpedance within 0.12% of a 1 nA tone's at every corner (recovery_idle), and a 50 mV supply step at 5 nA moves vint by at most 39.5 mV (ff, 70 C), so it never leaves the 50 mV window (recovery_supply). The recovery path is not built. Without it, after power-up or a DC step of 5 nA the integrator stays saturated beyond the 15 ms of each recovery deck, which print 1000 ms (recovery_powerup, recovery_pos, recovery_neg, recovery_zero, recovery_tone), and the linear loop needs seconds. Three designs of the recovery path are recorded among the design failures, and these rows stand in signoff/pending.
+The project's own rows of the same run: a 14 nA tone at 10 kHz on 5 nA of DC keeps its transimpedance within 0.12% of a 1 nA tone's at every corner (recovery_idle), and a 50 mV supply step at 5 nA moves vint by at most 39.5 mV (ff, 70 C), so it never leaves the 50 mV window (recovery_supply). The recovery path is not built. Without it, after power-up or a DC step of 5 nA vint is not back within 50 mV of vref by the end of each recovery deck, 15 ms, so the decks print 1000 ms (recovery_powerup, recovery_pos, recovery_neg, recovery_zero) and the tone after the last step reads 100% off its ac value (recovery_tone). The linear loop alone needs seconds. Three designs of the recovery path are recorded among the design failures, and these rows stand in signoff/pending.
 
 The references reach their taps through pseudo-resistor pairs, which carry only picoamperes on a large difference, so after power-up they settle in a time of the order of a second, while vint follows vref through the reset loop. The input range at 10 kHz is 14 nA peak, which swings vint by about 0.45 V, and the idle row shows it at every corner and at the crossings (Crossings of the operating ranges). The whole sign-off run took 11.1 minutes on 8 cores. `bash .ci/run` on a clean clone of commit 06a2b2d with an empty HOME took 15.8 minutes: 67 tests passed, `signoff run signoff/core.toml` ended in SIGNOFF PASS and `signoff run signoff/cortia.toml` in SIGNOFF OPEN with the figures above.
 
