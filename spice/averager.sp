@@ -1,6 +1,6 @@
 .subckt averager vint vavg nt vdd vss
 
-* averager, a gm-c follower with its pole near 300 hz
+* averager, a gm-c follower with its pole near 500 hz at tt
 * a tone drives the pair into its tanh limits, which are symmetric, so vavg keeps the tone's mean
 xavg_in vavg_mirror vint vavg_tail vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xavg_fb vavg vavg vavg_tail vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
