@@ -61,6 +61,8 @@ let phase = 2*pi*1e4*time
 let swing = v(out) - mean(v(out))
 let zt_large = sqrt((2*mean(swing*sin(phase)))^2 + (2*mean(swing*cos(phase)))^2)/14n
 let mean_large_mv = mean(v(xdut.vint) - v(xdut.vref))*1000
+set zt_large = "$&zt_large"
+set mean_large_mv = "$&mean_large_mv"
 
 alterparam tone=1n
 reset
@@ -88,12 +90,11 @@ let swing = v(out) - mean(v(out))
 let zt_small = sqrt((2*mean(swing*sin(phase)))^2 + (2*mean(swing*cos(phase)))^2)/1n
 let mean_small_mv = mean(v(xdut.vint) - v(xdut.vref))*1000
 
-let idle_change_signed_pct = (tran2.zt_large/zt_small - 1)*100
+let idle_change_signed_pct = ($zt_large/zt_small - 1)*100
 let idle_change_pct = abs(idle_change_signed_pct)
-let zt_large_mohm = tran2.zt_large/1e6
-let mean_large_mv = tran2.mean_large_mv
+let zt_large_mohm = $zt_large/1e6
 echo "zt_large_mohm = $&zt_large_mohm"
-echo "mean_large_mv = $&mean_large_mv"
+echo "mean_large_mv = $mean_large_mv"
 echo "mean_small_mv = $&mean_small_mv"
 echo "idle_change_signed_pct = $&idle_change_signed_pct"
 echo "idle_change_pct = $&idle_change_pct"
