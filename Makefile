@@ -34,7 +34,7 @@ clean:
 # drawn cells, each from its own Magic script
 layout: $(CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -5 build/layout/$*.log; exit 1; }
