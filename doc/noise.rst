@@ -70,24 +70,8 @@ so the model puts it at about 1.8 times 2qI. The next devices are xmp_out
 (5.6 fA/rtHz at ff), the transdiode xta (5.1), reset_bias's xmb_na (4.3) and
 h_amp's loads (3.9 each).
 
-The output devices cannot fall below the shot noise of the input current, so the
-22 fA/rtHz line of the budget is reachable only with the excess removed. The
-proposed change, in spice/reset_return.sp, is a smaller standing current in the
-class-AB followers (it flows in both xmn_out and xmp_out and adds its own shot
-noise), longer output and mirror units (for example w=2 l=8 for all 25 units of
-each mirror, as separate instances) to remove the flicker part, and a check
-that the longer units stay in weak inversion at 5 nA. This needs the reset loop's
-own benches (reset_noise, reset_loop_pm) and is not made here.
-
-A2
---
-
-A2 is the second largest term and is 1.7 to 2.4 times its 13 fA/rtHz line. Its
-input pair (xm2 19.6 and xm1 8.0 fA/rtHz at ff and 70 C), its mirror load (xm3
-13.5, xm4 13.8) and its tail (xmt 8.3) lead, with the tail filter's
-pseudo-resistors xmf1 and xmf2 at 6.7 each.
-
-References and bias
--------------------
-
-At ff and 70 C the references give 20.2 fA/rtHz, most of it from vcm's filter pair (xfc1 and xfc2, 9.7 nV/rtHz each at the output), then vcmi's pair (xfi1 and xfi2, 5.0 nV/rtHz each) and the reference mirror xmn0 and xmn1 (5.9 nV/rtHz each), whose flicker noise reaches the input through ib_int and A1's bias. The pairs conduct most at ff and 70 C, where their noise through vcm's 2.45 pF is highest. Replica-biased chains of a few pS cut this term to 10.1 fA/rtHz (commit 88c5d36), but they were not kept (Reference filters and the false state at ss). A longer vcm pair would halve its conductance and take about 1 fA/rtHz off the total, and is not made.
+The output devices cannot fall below the shot noise of the input current, and
+the model gives xmn_out about 1.5 times 2qI, so the 22 fA/rtHz line of the budget
+is out of reach while one device returns the input current. The changes tried
+on the reset path, three in all, are recorded in Reset path above its noise
+budget.
