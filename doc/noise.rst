@@ -71,7 +71,7 @@ so the model puts it at about 1.8 times 2qI. The next devices are xmp_out
 h_amp's loads (3.9 each).
 
 The output devices cannot fall below the shot noise of the input current, and
-the model gives xmn_out about 1.5 times 2qI, so the 22 fA/rtHz line of the budget
+the model gives xmn_out 1.5 to 1.8 times 2qI, so the 22 fA/rtHz line of the budget
 is out of reach while one device returns the input current. The changes tried
 on the reset path, three in all, are recorded in Reset path above its noise
 budget.

@@ -3,7 +3,7 @@ Reset path above its noise budget
 
 The noise budget gives the reset path 19 fA/rtHz, and 22 fA/rtHz with H's share, at 1 nA of DC input. The noise_terms testbench finds 32.4 fA/rtHz at tt and 33.9 fA/rtHz at ff and 70 C (Input noise at 10 kHz). The input_noise row is met at every corner, 56.3 fA/rtHz at worst, so only the budget line is missed.
 
-The reducer's nmos output device xmn_out carries the 1 nA input and the reducer's standing current. In the model its drain current noise at ff and 70 C is 22.3 fA/rtHz at iin, about 1.5 times the 2qI of the current that it carries, and its flicker noise adds 5.6 fA/rtHz. That device alone therefore reaches the 22 fA/rtHz line, whatever the rest of the path does, as long as a single device returns the input current to iin. The budget line is out of reach in this architecture with the PDK's noise model, and it stands open with its best figure.
+The reducer's nmos output device xmn_out carries the 1 nA input and the reducer's standing current. With that standing current cut to about 0.06 nA (the third change below), its drain current noise at ff and 70 C is still 22.3 fA/rtHz at iin, about 1.5 times the 2qI of the current that it carries, and its flicker noise adds 5.6 fA/rtHz. That device alone therefore reaches the 22 fA/rtHz line, whatever the rest of the path does, as long as a single device returns the input current to iin. The budget line is out of reach in this architecture with the PDK's noise model, and it stands open with its best figure.
 
 Three changes were tried, each in the reset path's own devices.
 
