@@ -52,3 +52,11 @@ blocks: layout
 .PHONY: crossings
 crossings: $(VENV)/done layout
 	signoff run crossings/crossings.toml -v
+
+# trim logic, its testbenches and its route through the stock flow
+.PHONY: logic flow
+logic:
+	signoff sim signoff/cortia.toml logic --corner tt
+
+flow:
+	signoff sim signoff/cortia.toml flow --corner tt
