@@ -81,7 +81,7 @@ make typical
 make test
 ```
 
-Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make layout` draws the drawn cells into build/layout, `make signoff` draws them and runs every configuration in signoff/ (cortia.toml for the specification's rows, core.toml for the drawn cells), `make blocks` runs each block's own testbenches at the typical corner, `make crossings` runs the crossing corners once (crossings/crossings.toml, not in CI), `make picture` renders the layout pictures in doc/, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
+Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make layout` draws the drawn cells into build/layout, `make signoff` draws them and runs every configuration in signoff/ (cortia.toml for the specification's rows, core.toml for the drawn cells), `make blocks` runs each block's own testbenches at the typical corner, `make logic` runs the trim interface's testbenches in Icarus, `make flow` routes it through the stock OpenROAD flow (Trim interface), `make crossings` runs the crossing corners once (crossings/crossings.toml, not in CI), `make picture` renders the layout pictures in doc/, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
 
 ## Trim
 
@@ -94,8 +94,9 @@ The production trim measures the gain around 10 kHz at codes 8 and 24 at 27 C an
 | spice | the cells and their sub-blocks, one subcircuit a file |
 | bench | the channel's testbenches, and in bench/blocks the blocks' own |
 | trim | the production trim procedure |
+| logic | the trim interface cortia_trim, its testbench and reset test, and in logic/flow its route through the stock OpenROAD flow |
 | layout | the Magic scripts that draw the cells, and the script that renders their pictures |
-| tests | tests of the trim procedure, the netlists, the model check and the nodeset check, with their inputs in tests/cases, and the planted faults in tests/faults |
+| tests | tests of the trim procedure, the netlists, the model check, the nodeset check and the readers of the logic and flow benches, with their inputs in tests/cases, and the planted faults in tests/faults |
 | crossings | the configuration of the crossing corners |
 | signoff | the sign-off configuration, the specification's limits and the pending list |
-| doc | the design review, the notes on design failures, the layout notes, the noise terms and the crossing results |
+| doc | the design review, the notes on design failures, the layout notes, the noise terms, the crossing results and the trim interface |
