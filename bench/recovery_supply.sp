@@ -80,5 +80,11 @@ let error_peak_mv = vecmax(error*after)*1000
 echo "settle_ms = $&settle_ms"
 echo "error_end_mv = $&error_end_mv"
 echo "error_peak_mv = $&error_peak_mv"
+
+* vint - vref against time, for the datasheet
+let vint_error = v(xdut.vint) - v(xdut.vref)
+set wr_singlescale
+set wr_vecnames
+wrdata vint_error.txt vint_error
 .endc
 .end

@@ -83,6 +83,12 @@ echo "settle_ms = $&settle_ms"
 echo "error_end_mv = $&error_end_mv"
 echo "error_peak_mv = $&error_peak_mv"
 
+* vint - vref against time, for the datasheet
+let vint_error = v(xdut.vint) - v(xdut.vref)
+set wr_singlescale
+set wr_vecnames
+wrdata vint_error.txt vint_error
+
 * four whole periods from 10.7 ms, after the ramp
 let window = (time ge 10.7m)*(time lt 11.1m)
 let share = mean(window)
