@@ -81,7 +81,7 @@ make typical
 make test
 ```
 
-Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make layout` draws the drawn cells into build/layout, `make signoff` draws them and runs every configuration in signoff/ (cortia.toml for the specification's rows, core.toml for the drawn cells), `make blocks` runs each block's own testbenches at the typical corner, `make crossings` runs the crossing corners once (crossings/crossings.toml, not in CI), `make picture` renders the layout pictures in doc/, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
+Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make layout` draws the drawn cells into build/layout, `make signoff` draws them and runs every configuration in signoff/ (cortia.toml for the specification's rows, core.toml for the drawn cells), `make blocks` runs each block's own testbenches at the typical corner, `make crossings` runs the crossing corners once (crossings/crossings.toml, not in CI), `make picture` renders the layout pictures in doc/, `make datasheet` runs the datasheet's testbenches at tt, ss and ff and makes the datasheet's plots and tables from them and from the latest whole run in build/signoff/cortia (not in CI), and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
 
 ## Trim
 
@@ -95,7 +95,7 @@ The production trim measures the gain around 10 kHz at codes 8 and 24 at 27 C an
 | bench | the channel's testbenches, and in bench/blocks the blocks' own |
 | trim | the production trim procedure |
 | layout | the Magic scripts that draw the cells, and the script that renders their pictures |
-| tests | tests of the trim procedure, the netlists, the model check and the nodeset check, with their inputs in tests/cases, and the planted faults in tests/faults |
+| tests | tests of the trim procedure, the netlists, the model check, the nodeset check and the datasheet's readers, with their inputs in tests/cases, and the planted faults in tests/faults |
 | crossings | the configuration of the crossing corners |
 | signoff | the sign-off configuration, the specification's limits and the pending list |
-| doc | the design review, the notes on design failures, the layout notes, the noise terms and the crossing results |
+| doc | the datasheet with the scripts that make its plots and tables, the design review, the notes on design failures, the layout notes, the noise terms and the crossing results |
