@@ -1,0 +1,195 @@
+================================
+cortia transimpedance channel
+================================
+
+cortia is one channel of a transimpedance front end for impedance and lock-in sensing of nanodevices and electrodes, built as a hard macro in SKY130 at 1.8 V. It converts an input current to a voltage with 1 MOhm of transimpedance to beyond 1 MHz, and it works from 1.7 to 1.9 V and from 0 to 70 C.
+
+The channel has no feedback resistor. An integrator (A1 with Ci = 0.5 pF) converts the input current to the voltage vint, and a differentiator (A2 with Rd near 25 kOhm, Cd and Cfd) converts vint back to a voltage proportional to the current, so the transimpedance is Rd·Cd/Ci and its noise is that of Rd divided by the ratio Cd/Ci. A DC reset loop senses vint against vref and returns the input's DC current, up to 5 nA of either sign, through biased pseudo-resistors and a 24:1 current reducer, so the integrator does not saturate on it. Cd is 15 pF plus a 5-bit bank with a 0.32 pF LSB, and its code trims the gain once in production.
+
+Block diagram
+=============
+
+::
+
+                              Ci 0.5 pF
+                          +------||------+
+                          |              |                    Cfd
+    iin --+---------------+---|-\        |                +---||---+
+          |                   |  >-------+--- vint --||---+--/\/\--+
+     Cs 2 pF (source)  vcmi --|+/  A1              Cd     |   Rd   |
+          |                                     d4..d0    +--|-\   |
+          |                                                  |  >--+--- out
+          |                                           vcm ---|+/ A2
+          |
+          +--- 1/24 reducer <--- pseudo-resistors <--- vh <--- H(s) <--- vint, vref
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Contents
+   * - integrator
+     - A1, a folded-cascode OTA with a pfet_01v8_lvt input pair in common centroid, and Ci (cap_mim_m3_1)
+   * - reset_loop
+     - H(s) around a Miller-compensated two-stage amplifier, the biased pseudo-resistors, the averager and clamp that feed H's integral path with vint's mean, the back-to-back transdiodes and the 24:1 reducer in common centroid
+   * - differentiator
+     - A2, a two-stage Miller op-amp with a pfet_01v8_lvt pair, Rd (res_high_po), Cfd, and Cd as 15 pF plus the 5-bit bank with transmission gates
+   * - bias
+     - mirrors of the 10 uA reference current, and the filtered references vcmi, vref and vcm
+
+The integrator and the reset loop are drawn, and the bias and differentiator cells are schematics.
+
+Ports
+=====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 26 48
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - iin
+     - input
+     - held at vcmi, about 0.5 V
+     - current input, DC up to 5 nA of either sign
+   * - out
+     - output
+     - DC at vcm, about vdd/2
+     - voltage output
+   * - d4 .. d0
+     - input
+     - vss or vdd
+     - Cd code, d4 the MSB, 15 pF at code 0 to 24.92 pF at code 31
+   * - iref
+     - input
+     - about 0.7 V
+     - 10 uA reference current, sunk by the bias cell
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+     - supply and ground
+
+Operating conditions
+====================
+
+The testbenches apply the conditions below. The input is driven by a current source in parallel with its source capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Condition
+     - Range
+   * - supply vdd
+     - 1.7 to 1.9 V
+   * - temperature
+     - 0 to 70 C
+   * - source capacitance on iin
+     - 2 pF
+   * - load on out
+     - 5 pF
+   * - reference current into iref
+     - 10 uA
+   * - DC input current
+     - -5 to +5 nA
+   * - Cd code
+     - 0 to 31, 16 before trim
+
+The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, resistors and capacitors low). Rows that depend on temperature are run at 0 and 70 C at each corner, and the trim rows at every supply too.
+
+Specified figures
+=================
+
+Each row of the specification is shown below with its value at every corner, temperature, supply and mismatch sample of the whole sign-off run, its limit and its status in that run. The source column tells whether the value came from the schematic, from the drawn core extracted with the other cells as schematics, or from the error model.
+
+.. include:: datasheet_figures.rst
+
+Transimpedance and trim
+=======================
+
+The transimpedance is set by Rd·Cd/Ci, whose resistor and capacitors move with process and temperature. Code 16 gives about 1 MOhm at tt. The production trim picks the code once at 27 C and 1.8 V, and the code then holds over supply and temperature. The plot shows the transimpedance at 10 kHz at code 16 and at the trimmed code at each corner, temperature and supply of the trim rows.
+
+.. include:: datasheet_gain.inc
+
+Frequency response
+==================
+
+The response is flat from the reset loop's high-pass, which lies below 100 Hz with no DC input, to the poles of the two loops and of Rd·Cfd above 1 MHz. The code scales the gain and moves the bandwidth by at most 5%. At 10 kHz and tt the transimpedance is 0.734, 0.984 and 1.219 MOhm at codes 0, 16 and 31. At code 16 it falls by 3 dB at about 1.70 MHz at tt, 1.46 MHz at ss and 1.92 MHz at ff, read from curves of 20 points a decade (datasheet_ac testbench, commit 287e112, extracted core, rest schematic).
+
+.. include:: datasheet_response.inc
+
+Input noise
+===========
+
+The input noise is taken from .noise on the whole channel with 1 nA of DC input at code 16. Around 10 kHz it is set by Rd, by A2's input noise, by the reducer's output devices in the reset path and by the references. It rises below a few kilohertz, and above 100 kHz, where A1's input noise reaches iin through the capacitance on that node. At 10 kHz the input noise is 45.3 fA/rtHz at tt, 41.0 at ss and 56.3 at ff (datasheet_noise testbench, commit 287e112, extracted core, rest schematic). Each device's share at 10 kHz is listed in Input noise at 10 kHz, and the error model's terms are drawn in the plot beside the transistor level.
+
+.. include:: datasheet_noise.inc
+
+Input range
+===========
+
+The largest input signal is limited at low frequency by the integrator's swing, because vint = iin/(2πf·Ci), and at high frequency by the swing of out. vint must stay within ±0.45 V of vref, which is A1's swing at 1.7 V. Out's swing is taken as the range over which out stays within 10 mV of the value that an ideal A2 would give, from a slow current ramp through Rd in the same testbench. At 10 kHz the range is 14.4 nA peak at tt, 16.2 nA at ss and 12.7 nA at ff, and out's swing takes over between 500 and 800 kHz, where the range is 0.8 to 0.9 uA peak (datasheet_ac testbench, commit 287e112, extracted core, rest schematic).
+
+.. include:: datasheet_range.inc
+
+Recovery
+========
+
+The reset loop's linear response needs seconds to bring vint back from saturation, and the recovery path that would shorten this is not built. After power-up, or after a DC input step of 5 nA, vint is therefore not back within 50 mV of vref by the end of any recovery testbench (15 ms, and 11 ms after the step to zero), and a 1 nA tone after the step to zero is not amplified. A 50 mV supply step at 5 nA of DC input moves vint by at most 39.5 mV, at ff and 70 C (recovery_supply testbench, commit 287e112, extracted core, rest schematic).
+
+.. include:: datasheet_recovery.inc
+
+Trim procedure
+==============
+
+The trim is done once for each channel at 27 C and 1.8 V.
+
+#. Set code 8 and measure the gain from iin to out at nine frequencies from 8 to 12 kHz.
+#. Repeat at code 24.
+#. Read each sweep at 10 kHz from a quadratic fit in log frequency.
+#. Fit the gain as a straight line in the code through the two readings, which holds because the gain is linear in Cd.
+#. Take the code nearest 1 MOhm on that line, clamped to 0 to 31. A clamped code is flagged, and the channel then misses its trim target.
+
+The two codes must differ, and a sweep that misses 10 kHz, has fewer than three points or does not rise with the code is rejected. The procedure is trim/procedure.py, and the trim testbench runs it inside one ngspice run, so each mismatch sample keeps its own draw through the trim and its check.
+
+Trim interface
+==============
+
+The trim interface cortia_trim, which holds the code for the channel, is not built yet, and the code is applied on the pins d4 to d0. The frame and timing of the interface belong in this section.
+
+Layout
+======
+
+The integrator and the reset loop are drawn in Magic from the PDK's device generators, and both pass DRC and LVS. The channel's testbenches simulate them extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Width
+     - Height
+     - Area
+   * - integrator
+     - 205.8 um
+     - 170.6 um
+     - 35,115 um²
+   * - reset_loop
+     - 164.0 um
+     - 227.8 um
+     - 37,348 um²
+
+The areas are those of ``signoff run signoff/core.toml`` on commit 589743a. The differentiator and the bias cell are not drawn yet.
+
+.. figure:: integrator_layout.png
+   :width: 100%
+
+   The drawn integrator (layout, not extracted), rendered by ``make picture`` from the layout of commit 64ebe1d. The fold sinks are at the bottom, the input pair above them with Ci to its right, and the PMOS row at the top.
+
+.. figure:: reset_loop_layout.png
+   :width: 100%
+
+   The drawn reset loop (layout, not extracted), rendered by ``make picture`` from the layout of commit f0bdec2. The NMOS rows are at the bottom with the PMOS rows above them, C1 is at the top and C2 at the lower right.
