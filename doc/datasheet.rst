@@ -124,7 +124,7 @@ The response is flat from the reset loop's high-pass, which lies below 100 Hz wi
 Input noise
 ===========
 
-The input noise is taken from .noise on the whole channel with 1 nA of DC input at code 16. Around 10 kHz it is set by Rd, by A2's input noise, by the reducer's output devices in the reset path and by the references. It rises below a few kilohertz, and above 100 kHz, where A1's input noise reaches iin through the capacitance on that node. At 10 kHz the input noise is 45.3 fA/rtHz at tt, 41.0 at ss and 56.3 at ff (datasheet_noise testbench, commit 287e112, extracted core, rest schematic). Each device's share at 10 kHz is listed in Input noise at 10 kHz, and the error model's terms are drawn in the plot beside the transistor level.
+The input noise is taken from .noise on the whole channel with 1 nA of DC input at code 16. Around 10 kHz it is set by Rd, by A2's input noise, by the reducer's output devices in the reset path and by the references. It rises below a few kilohertz, and above 100 kHz, where A1's input noise reaches iin through the capacitance on that node. At 10 kHz the input noise is 45.3 fA/rtHz at tt, 41.0 at ss and 56.3 at ff (datasheet_noise testbench, commit 287e112, extracted core, rest schematic). The share of each block at 10 kHz, and the devices that lead it, are given in Input noise at 10 kHz. The plot shows the error model's terms beside the transistor-level curves.
 
 .. include:: datasheet_noise.inc
 
@@ -151,7 +151,7 @@ The trim is done once for each channel at 27 C and 1.8 V.
 #. Repeat at code 24.
 #. Read each sweep at 10 kHz from a quadratic fit in log frequency.
 #. Fit the gain as a straight line in the code through the two readings, which holds because the gain is linear in Cd.
-#. Take the code nearest 1 MOhm on that line, clamped to 0 to 31. A clamped code is flagged, and the channel then misses its trim target.
+#. Take the code nearest 1 MOhm on that line, clamped to 0 to 31. A clamped code is flagged, because the channel's gain then lies outside the trim range.
 
 The two codes must differ, and a sweep that misses 10 kHz, has fewer than three points or does not rise with the code is rejected. The procedure is trim/procedure.py, and the trim testbench runs it inside one ngspice run, so each mismatch sample keeps its own draw through the trim and its check.
 
