@@ -13,7 +13,8 @@ iin 0 iin dc 0 ac 1
 cs iin 0 2p
 cl out 0 5p
 
-* current into A2's summing node, ramped after the ac analyses for out's swing
+* current into A2's summing node, ramped after the ac analyses for out's swing. Once the
+* differentiator is drawn, sum must stay a labelled net of it for this source to reach A2.
 iswing 0 xdut.xdiff.sum pwl(0 0 10u 0 50u 60u 60u 60u 100u -60u 110u -60u)
 
 vd4 d4 0 {vdd}
