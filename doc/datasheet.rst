@@ -158,7 +158,43 @@ The two codes must differ, and a sweep that misses 10 kHz, has fewer than three 
 Trim interface
 ==============
 
-The trim interface cortia_trim, which holds the code for the channel, is not built yet, and the code is applied on the pins d4 to d0. The frame and timing of the interface belong in this section.
+cortia_trim is a serial port in SPI mode 0 that holds the Cd codes of four channels, of which this channel uses code0. While cs_n is low, each rising edge of sclk shifts one bit of sdi in, MSB first, and sdo changes on the falling edge. It is synthesised and routed on sky130hd by the stock OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Rising edge
+     - Frame bit
+     - Contents
+   * - 1
+     - 7
+     - write bit, 1 to write and 0 to read
+   * - 2, 3
+     - 6, 5
+     - channel address
+   * - 4 to 8
+     - 4 to 0
+     - code, MSB first, ignored in a read frame
+
+A frame is applied when cs_n rises, and only if exactly eight rising edges were counted since cs_n fell and the write bit is set. A read frame, or a frame of fewer or more than eight edges, changes nothing. In every frame sdo carries the addressed channel's code, MSB first, during the last five bits. While rst_n is low every code is 16 and the bit count and the shift register are cleared, and each fall of cs_n starts a new frame that keeps no bit of the last one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Timing
+     - Value
+   * - sclk period
+     - 100 ns (10 MHz) or longer
+   * - sdi change after the falling edge of sclk
+     - at most 20 ns
+   * - cs_n fall to the first rising edge, last falling edge to cs_n rise
+     - at least 50 ns, sclk low
+   * - rst_n release
+     - while the port is idle
+
+The routing, the timing at the slow and fast corners and the checks of the logic are given in Trim interface (Timing, Verification and Layout).
 
 Layout
 ======
