@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PYTHON_EXE ?= python3
 CELLS := integrator reset_loop
 
-.PHONY: typical test signoff pending clean layout picture
+.PHONY: typical test signoff pending clean layout picture yield
 
 typical: $(VENV)/done layout
 	@for bench in $(BENCHES); do signoff sim signoff/cortia.toml $$bench --corner tt || exit 1; done
@@ -30,6 +30,11 @@ $(VENV)/done: requirements.txt
 
 clean:
 	rm -rf build spec
+
+# the model bench at tt, then the trim yield of its mismatch samples on the parameters it wrote
+yield: $(VENV)/done layout
+	signoff sim signoff/cortia.toml model --corner tt --out build/yield
+	$(PYTHON) -m model.trim_yield build/yield/spec/model/tt/model_params.json
 
 # drawn cells, each from its own Magic script
 layout: $(CELLS:%=build/layout/%.gds)
