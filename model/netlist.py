@@ -184,14 +184,3 @@ def input_devices(cell, inputs):
     if {element.nodes[1] for element in devices} != set(inputs):
         raise NetlistError(f"{cell.name}: no transistor has its gate on each of {', '.join(inputs)}")
     return devices
-
-
-def kit_parameters(path):
-    """Plain numeric .param values of a kit file, by lower-case name."""
-    values = {}
-    for line in logical_lines(Path(path).read_text()):
-        if not line.lower().startswith(".param"):
-            continue
-        for name, value in re.findall(r"(\w+)\s*=\s*\{?\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", line[6:], re.I):
-            values[name.lower()] = float(value)
-    return values

@@ -1,5 +1,3 @@
-"""ngspice rawfiles, ASCII or binary, one plot each."""
-
 from pathlib import Path
 
 import numpy as np
