@@ -81,11 +81,13 @@ make typical
 make test
 ```
 
-Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make layout` draws the drawn cells into build/layout, `make signoff` draws them and runs every configuration in signoff/ (cortia.toml for the specification's rows, core.toml for the drawn cells), `make blocks` runs each block's own testbenches at the typical corner, `make crossings` runs the crossing corners once (crossings/crossings.toml, not in CI), `make picture` renders the layout pictures in doc/, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
+Both create a Python environment in .venv with numpy, scipy, pytest and matplotlib from PyPI. `make layout` draws the drawn cells into build/layout, `make signoff` draws them and runs every configuration in signoff/ (cortia.toml for the specification's rows, core.toml for the drawn cells), `make blocks` runs each block's own testbenches at the typical corner, `make yield` runs the error model at the typical corner and then its trim yield, `make crossings` runs the crossing corners once (crossings/crossings.toml, not in CI), `make picture` renders the layout pictures in doc/, and `make pending` prints the open rows. CI runs `bash .ci/run`, which installs the system packages it needs, runs `make test` and then `make signoff`.
 
 ## Trim
 
 The production trim measures the gain around 10 kHz at codes 8 and 24 at 27 C and 1.8 V, fits the gain against the code, and picks the code nearest 1 MOhm, clamped to 0 to 31 and flagged when clamped (trim/procedure.py). The trim testbench (bench/trim.py) runs that procedure inside one ngspice run, applies the chosen code at the run's own temperature and supply, and prints the remaining error.
+
+The error model in model/, run by bench/model.py, takes its parameters from testbenches of the cells in one run at each corner and agrees with the channel to within 0.02 dB at 10 kHz (Error model). `make yield` runs it at tt and puts 200 mismatch samples of it through the same procedure, all of which meet both trim rows.
 
 ## Repository
 
@@ -94,8 +96,9 @@ The production trim measures the gain around 10 kHz at codes 8 and 24 at 27 C an
 | spice | the cells and their sub-blocks, one subcircuit a file |
 | bench | the channel's testbenches, and in bench/blocks the blocks' own |
 | trim | the production trim procedure |
+| model | the error model of transimpedance and noise, with its trim yield |
 | layout | the Magic scripts that draw the cells, and the script that renders their pictures |
-| tests | tests of the trim procedure, the netlists, the model check and the nodeset check, with their inputs in tests/cases, and the planted faults in tests/faults |
+| tests | tests of the trim procedure, the error model, the netlists, the model check and the nodeset check, with their inputs in tests/cases, and the planted faults in tests/faults |
 | crossings | the configuration of the crossing corners |
 | signoff | the sign-off configuration, the specification's limits and the pending list |
-| doc | the design review, the notes on design failures, the layout notes, the noise terms and the crossing results |
+| doc | the design review, the notes on design failures, the layout notes, the noise terms, the error model and the crossing results |
