@@ -170,7 +170,10 @@ vcb{code}_bot cb{code}_bot ref_vcm dc 0 ac 1""" for code in BIT_CODES]
     vectors = ["v(thermometer)"] + [f"i(vcd{code}_top) i(vcd{code}_bot)" for code in range(CODES)]
     vectors += [f"i(vcb{code}_bot)" for code in BIT_CODES]
     point = spice_number(CHECK_FREQUENCY_HZ)
-    body = lambda index: f"ac lin 1 {point} {point}\nwrite bank_{index}.raw {' '.join(vectors)}\n"
+
+    def body(index):
+        return f"ac lin 1 {point} {point}\nwrite bank_{index}.raw {' '.join(vectors)}\n"
+
     return f"""{deck_head("Cd of every code at each temperature and supply", header, netlist_path)}
 {REFERENCES}
 * Cd of every code with the top plate driven, and the bottom plate's own capacitance of code 0
@@ -189,7 +192,10 @@ def amplifier_deck(header, netlist_path, feedback, conditions, kit_names, load):
     vectors = "v(thermometer) v(a1a_vint) v(a1b_vint) v(a2g_out) i(vcia_in) i(vcib_in) i(va2c_in) i(vzf_sum) i(vzf_out)"
     op_vectors = "v(a1a_vint) v(a1b_vint) v(a2g_out) v(ref_mid) v(ref_vcm) " + \
         " ".join(f"v(kit{index})" for index in range(len(kit_names)))
-    body = lambda index: f"op\nwrite op_{index}.raw {op_vectors}\nac {AMPLIFIER_SWEEP}\nwrite amplifier_{index}.raw {vectors}\n"
+
+    def body(index):
+        return f"op\nwrite op_{index}.raw {op_vectors}\nac {AMPLIFIER_SWEEP}\nwrite amplifier_{index}.raw {vectors}\n"
+
     kit_probes = "\n".join(f"vkit{index} kit{index} 0 {{{name}}}" for index, name in enumerate(kit_names))
     feedback_nets = {summing: "a2g_sum", output: "a2g_out", "vss": "0", "vdd": "vdd"}
     replica_nets = {summing: "zf_sum", output: "zf_out", "vss": "0", "vdd": "vdd"}
