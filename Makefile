@@ -47,7 +47,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 picture: layout
 	@for cell in $(CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_ac differentiator_stab differentiator_noise differentiator_tg reset_op reset_loop_pm reset_hamp_pm reset_noise
+BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_ac differentiator_stab differentiator_noise differentiator_tg reset_op reset_loop_pm reset_hamp_pm reset_noise bias_ref
 
 .PHONY: blocks
 blocks: layout

@@ -22,14 +22,10 @@ let idd = -i(vdd)*1e6
 let cm_offset = (v(vcm) - v(xdut.tapm))*1e6
 let cmi_offset = (v(vcmi) - v(xdut.tapi))*1e6
 let ref_offset = (v(vref) - v(xdut.tapm))*1e6
-let line = @m.xdut.xdiode_p1.msky130_fd_pr__pfet_01v8[id]*1e9
-let sink = @m.xdut.xdrive_cm.xsink_gate_top.msky130_fd_pr__nfet_01v8[id]*1e9
 echo "idd_ua = $&idd"
 echo "cm_offset_uv = $&cm_offset"
 echo "cmi_offset_uv = $&cmi_offset"
 echo "ref_offset_uv = $&ref_offset"
-echo "line_na = $&line"
-echo "sink_na = $&sink"
 
 * conductance to the tap, from the impedance at 1 mHz where the capacitors are open
 alter @iprobe_cm[acmag]=1
