@@ -268,7 +268,7 @@ of Rd. The offsets are drawn and listed with each sample, but no path in the mod
 to the transimpedance, because neither cap_mim_m3_1 nor res_high_po has a voltage coefficient in
 the kit.
 
-At tt every sample trims to code 17 and meets both rows, so the yield is 100%. Without mismatch
+In ``make yield`` on commit 2ed2c60 (the model at tt, integrator and reset loop extracted, bias and differentiator schematic) every sample trims to code 17 and meets both rows, so the yield is 100%, with no sample listed as a miss. Without mismatch
 the model's residuals after trim are +0.06, +0.10 and +0.14% at 27 C and 1.7, 1.8 and 1.9 V,
 -1.16 and -1.09% at 0 C and +2.35 and +2.46% at 70 C. The trim testbench gives -0.08, -0.03,
 +0.02, -1.29, -1.20, +2.18 and +2.30% on the same circuit, so the model's temperature and supply
