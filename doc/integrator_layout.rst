@@ -6,7 +6,7 @@ The integrator cell holds A1, the folded-cascode OTA, and Ci, a cap_mim_m3_1 of 
 .. figure:: integrator_layout.png
    :width: 100%
 
-   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit 64ebe1d. The fold sinks are at the bottom, the input pair above them with Ci to its right, and the PMOS row at the top. The metal3 trunks run up the left edge.
+   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit 2ed2c60. The fold sinks are at the bottom, the input pair above them with Ci to its right, and the PMOS row at the top. The metal3 trunks run up the left edge.
 
 Placement
 ---------

@@ -6,7 +6,7 @@ The reset_loop cell holds H(s) (h_amp and h_net), the bias of the pseudo-resisto
 .. figure:: reset_loop_layout.png
    :width: 100%
 
-   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit f0bdec2. The NMOS rows are at the bottom and the PMOS rows on vdd above them. Above these are the well on x, the averager's and the clamp's NMOS region and their PMOS row on vdd, then the small wells on htail, p2, p4 and vb, with C1 at the top. C2 is at the lower right, with Cc, Rz, Cb and the averager's MOS capacitor above it. The metal3 trunks run up the left edge.
+   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit 2ed2c60. The NMOS rows are at the bottom and the PMOS rows on vdd above them. Above these are the well on x, the averager's and the clamp's NMOS region and their PMOS row on vdd, then the small wells on htail, p2, p4 and vb, with C1 at the top. C2 is at the lower right, with Cc, Rz, Cb and the averager's MOS capacitor above it. The metal3 trunks run up the left edge.
 
 Placement
 ---------

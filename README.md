@@ -27,6 +27,7 @@ The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts th
 | differentiator | A2, a two-stage Miller op-amp with a pfet_01v8_lvt pair, Rd of res_high_po, Cfd, and Cd as 15 pF plus a 5-bit bank with transmission gates | spice/differentiator.sp, spice/a2_opamp.sp, spice/cd_bank.sp |
 | bias | mirrors of the 10 uA reference current and the filtered references vcmi, vref and vcm | spice/bias.sp |
 | cortia_channel | the level above the four cells, included by the testbenches | spice/cortia_channel.sp |
+| cortia_trim | the serial trim interface that holds the Cd codes of four channels, synthesisable SystemVerilog routed on sky130hd by the stock OpenROAD flow (Trim interface) | logic/cortia_trim.sv |
 
 The integrator and the reset loop are drawn in Magic from the PDK's device generators, with the integrator's input pair and the reset loop's 24:1 reducer in common centroid, and both pass DRC and LVS (Integrator layout and Reset loop layout, sections Sign-off). The channel's testbenches simulate them extracted. The reset loop is drawn without its recovery path, and the bias and differentiator cells are still schematics.
 
@@ -42,7 +43,7 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/cortia.toml` of commit 589743a, with the integrator and the reset loop extracted from their layouts and the bias and differentiator cells as schematics, and is the worst over the corners, temperatures and supplies that the row names. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, low), and rows that depend on temperature run at 0 and 70 C at each corner. Every locked transistor row is met at every corner.
+Every figure below is from the whole `signoff run signoff/cortia.toml` of commit 2ed2c60 (`make signoff`), with the integrator and the reset loop extracted from their layouts and the bias and differentiator cells as schematics, and is the worst over the corners, temperatures and supplies that the row names. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, low), and rows that depend on temperature run at 0 and 70 C at each corner. Every locked row is met at every corner but the recovery rows. The datasheet (doc/datasheet.rst) gives every place of every row from the same run.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -61,12 +62,20 @@ Every figure below is from the whole `signoff run signoff/cortia.toml` of commit
 | transimpedance from a transient, code 16 (function_typical) | 0.95 to 1.05 MOhm | 0.984 MOhm | | |
 | same, untrimmed (function) | 0.75 to 1.25 MOhm | 0.984 MOhm | 1.096 MOhm | 0.865 MOhm |
 | supply current (supply_current) | at most 2.4 mA | 1.23 mA | | |
+| model against transistors at 10 kHz (model_agreement) | at most 0.3 dB | 0.012 dB | 0.008 dB | 0.017 dB |
+| failures of the trim logic's testbench and reset test (logic_bench) | 0 | 0 | | |
+| worst slack of the routed trim logic, slow and fast (logic_slack_slow, logic_slack_fast) | at least 0 | 0.848 ns, 0.261 ns | | |
+| routing and DRC violations of the trim logic (logic_violations) | 0 | 0 | | |
 
-The stretch rows are missed: the bandwidth is 1.37 MHz against 2 MHz at ss and 70 C, and the noise 56.3 against 40 fA/rtHz at ff and 70 C. pm_integrator and pm_reset_amplifier come from loops that close inside the drawn cells, so the stab testbench opens them in copies of the sub-blocks, on the schematic. The reset loop's margin at -5 nA, ss and 0 C is 51.1 deg, because the reducer's pmos side runs out of headroom there (Return path out of headroom at ss, 0 C and -5 nA). Every operating point holds vint within 4 mV of vref (rows op_*). The drawn core (`signoff run signoff/core.toml`, the same commit) passes DRC, LVS and extraction, with 35,115 um² for the integrator and 37,348 um² for the reset loop, and its planted layout fault is caught by LVS. The planted circuit fault (Rd a tenth of its length) is caught by the function row.
+The model row compares the error model (model figure) with the channel's transistors in the same run. The logic rows come from Icarus and from the stock OpenROAD flow on sky130hd, which time the routed block at its own slow and fast libraries with a 5% derate, so they have no analog corner. The stretch rows are missed: the bandwidth is 1.37 MHz against 2 MHz at ss and 70 C, and the noise 56.3 against 40 fA/rtHz at ff and 70 C. pm_integrator and pm_reset_amplifier come from loops that close inside the drawn cells, so the stab testbench opens them in copies of the sub-blocks, on the schematic. The reset loop's margin at -5 nA, ss and 0 C is 51.1 deg, because the reducer's pmos side runs out of headroom there (Return path out of headroom at ss, 0 C and -5 nA). Every operating point holds vint within 4 mV of vref (rows op_*). The drawn core (`signoff run signoff/core.toml`, the same commit) passes DRC, LVS and extraction, with 35,115 um² for the integrator and 37,348 um² for the reset loop.
+
+Four planted faults are caught in the same runs: Rd a tenth of its length by the function row, the Cd bank's MSB group with 8 cells in place of 16 (which moves the model's Cd of every code from 16 up) by the typical function row, a trim frame of nine or more edges that is applied by the logic testbench, and a cascode on the wrong fold by LVS of the drawn integrator.
+
+The error model (Error model) takes its parameters from testbenches of the cells in each corner's run and puts the input noise at 10 kHz at 45.2, 40.9 and 56.2 fA/rtHz at tt, ss and ff against the channel's .noise of 45.3, 41.0 and 56.3 in the same runs. Its largest term is the reset path, 31 to 33 fA/rtHz, above the 22 fA/rtHz of the noise budget (Reset path above its noise budget). `make yield` on the same commit put 200 mismatch samples of the model at tt through the production trim, and every sample met both trim rows, with a worst residual of 0.56% at 27 C and 2.88% at 70 C (model figures).
 
 The project's own rows of the same run: a 14 nA tone at 10 kHz on 5 nA of DC keeps its transimpedance within 0.12% of a 1 nA tone's at every corner (recovery_idle), and a 50 mV supply step at 5 nA moves vint by at most 39.5 mV (ff, 70 C), so it never leaves the 50 mV window (recovery_supply). The recovery path is not built. Without it, after power-up or a DC step of 5 nA vint is not back within 50 mV of vref by the end of each recovery deck, 15 ms, so the decks print 1000 ms (recovery_powerup, recovery_pos, recovery_neg, recovery_zero) and the tone after the last step reads 100% off its ac value (recovery_tone). The linear loop alone needs seconds. Three designs of the recovery path are recorded among the design failures, and these rows stand in signoff/pending.
 
-The references reach their taps through pseudo-resistor pairs, which carry only picoamperes on a large difference, so after power-up they settle in a time of the order of a second, while vint follows vref through the reset loop. The input range at 10 kHz is 14 nA peak, which swings vint by about 0.45 V, and the idle row shows it at every corner and at the crossings (Crossings of the operating ranges). The whole sign-off run took 11.1 minutes on 8 cores. `bash .ci/run` on a clean clone of commit ea775b4 with an empty HOME took 11.4 minutes on 8 cores: 67 tests passed, `signoff run signoff/core.toml` ended in SIGNOFF PASS and `signoff run signoff/cortia.toml` in SIGNOFF OPEN with the same figures as above.
+The references reach their taps through pseudo-resistor pairs, which carry only picoamperes on a large difference, so after power-up they settle in a time of the order of a second, while vint follows vref through the reset loop. The input range at 10 kHz is 14 nA peak at tt, which swings vint by about 0.45 V, and the idle row shows it at every corner and at the crossings (Crossings of the operating ranges). `make signoff` took 15.5 minutes on 8 cores for both configurations.
 
 ## Sign-off
 
