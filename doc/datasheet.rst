@@ -110,35 +110,35 @@ Each row of the specification is shown below with its value at every corner, tem
 Transimpedance and trim
 =======================
 
-The transimpedance is set by Rd·Cd/Ci, whose resistor and capacitors move with process and temperature. Code 16 gives about 1 MOhm at tt. The production trim picks the code once at 27 C and 1.8 V, and the code then holds over supply and temperature. The plot shows the transimpedance at 10 kHz at code 16 and at the trimmed code at each corner, temperature and supply of the trim rows.
+The transimpedance is set by Rd·Cd/Ci, whose resistor and capacitors move with process and temperature. Code 16 gives about 1 MOhm at tt. The production trim picks the code once at 27 C and 1.8 V, and the code then holds over supply and temperature. The plot shows the transimpedance at 10 kHz at code 16 and at the trimmed code at each corner, temperature and supply of the trim rows. Before trim the transimpedance at code 16 spans 0.835 to 1.137 MOhm over the corners, supplies, temperatures and mismatch samples, and after trim it stays within 2% at 27 C and within 3% from 0 to 70 C (trim testbench of the whole run of commit 2ed2c60, extracted core, rest schematic). The error model put 200 mismatch samples at tt through the same procedure (``make yield``, commit 2ed2c60, model figures). Every sample chose code 17 and met both trim rows, with residuals from -0.29 to +0.56% at 27 C and from -1.51 to +2.88% at 0 and 70 C.
 
 .. include:: datasheet_gain.inc
 
 Frequency response
 ==================
 
-The response is flat from the reset loop's high-pass, which lies below 100 Hz with no DC input, to the poles of the two loops and of Rd·Cfd above 1 MHz. The code scales the gain and moves the bandwidth by at most 5%. At 10 kHz and tt the transimpedance is 0.734, 0.984 and 1.219 MOhm at codes 0, 16 and 31. At code 16 it falls by 3 dB at about 1.70 MHz at tt, 1.46 MHz at ss and 1.92 MHz at ff, read from curves of 20 points a decade (datasheet_ac testbench, commit 287e112, extracted core, rest schematic).
+The response is flat from the reset loop's high-pass, which lies below 100 Hz with no DC input, to the poles of the two loops and of Rd·Cfd above 1 MHz. The code scales the gain and moves the bandwidth by at most 5%. At 10 kHz and tt the transimpedance is 0.734, 0.984 and 1.219 MOhm at codes 0, 16 and 31. At code 16 it falls by 3 dB at about 1.70 MHz at tt, 1.46 MHz at ss and 1.92 MHz at ff, read from curves of 20 points a decade (datasheet_ac testbench, commit 2ed2c60, extracted core, rest schematic).
 
 .. include:: datasheet_response.inc
 
 Input noise
 ===========
 
-The input noise is taken from .noise on the whole channel with 1 nA of DC input at code 16. Around 10 kHz it is set by Rd, by A2's input noise, by the reducer's output devices in the reset path and by the references. It rises below a few kilohertz, and above 100 kHz, where A1's input noise reaches iin through the capacitance on that node. At 10 kHz the input noise is 45.3 fA/rtHz at tt, 41.0 at ss and 56.3 at ff (datasheet_noise testbench, commit 287e112, extracted core, rest schematic). The share of each block at 10 kHz, and the devices that lead it, are given in Input noise at 10 kHz. The plot shows the error model's terms beside the transistor-level curves.
+The input noise is taken from .noise on the whole channel with 1 nA of DC input at code 16. Around 10 kHz it is set by Rd, by A2's input noise, by the reducer's output devices in the reset path and by the references. It rises below a few kilohertz, and above 100 kHz, where A1's input noise reaches iin through the capacitance on that node. At 10 kHz the input noise is 45.3 fA/rtHz at tt, 41.0 at ss and 56.3 at ff (datasheet_noise testbench, commit 2ed2c60, extracted core, rest schematic). The share of each block at 10 kHz, and the devices that lead it, are given in Input noise at 10 kHz. The plot shows the error model's terms beside the transistor-level curves. At 10 kHz and tt the model gives 20.6 fA/rtHz for Rd, 5.0 for A1, 22.5 for A2, 31.2 for the reset path, 6.7 for the references and 8.3 for H's output through G, 45.2 fA/rtHz in all against 45.3 from .noise on the channel (model bench at tt, commit 2ed2c60). The reset path is above the 22 fA/rtHz of its budget, because the reducer's output device carries the input current and its noise is set by it (Reset path above its noise budget).
 
 .. include:: datasheet_noise.inc
 
 Input range
 ===========
 
-The largest input signal is limited at low frequency by the integrator's swing, because vint = iin/(2πf·Ci), and at high frequency by the swing of out. vint must stay within ±0.45 V of vref, which is A1's swing at 1.7 V. Out's swing is taken as the range over which out stays within 10 mV of the value that an ideal A2 would give, from a slow current ramp through Rd in the same testbench. At 10 kHz the range is 14.4 nA peak at tt, 16.2 nA at ss and 12.7 nA at ff, and out's swing takes over between 500 and 800 kHz, where the range is 0.8 to 0.9 uA peak (datasheet_ac testbench, commit 287e112, extracted core, rest schematic).
+The largest input signal is limited at low frequency by the integrator's swing, because vint = iin/(2πf·Ci), and at high frequency by the swing of out. vint must stay within ±0.45 V of vref, which is A1's swing at 1.7 V. Out's swing is taken as the range over which out stays within 10 mV of the value that an ideal A2 would give, from a slow current ramp through Rd in the same testbench. At 10 kHz the range is 14.4 nA peak at tt, 16.2 nA at ss and 12.7 nA at ff, and out's swing takes over between 500 and 800 kHz, where the range is 0.8 to 0.9 uA peak (datasheet_ac testbench, commit 2ed2c60, extracted core, rest schematic).
 
 .. include:: datasheet_range.inc
 
 Recovery
 ========
 
-The reset loop's linear response needs seconds to bring vint back from saturation, and the recovery path that would shorten this is not built. After power-up, or after a DC input step of 5 nA, vint is therefore not back within 50 mV of vref by the end of any recovery testbench (15 ms, and 11 ms after the step to zero), and a 1 nA tone after the step to zero is not amplified. A 50 mV supply step at 5 nA of DC input moves vint by at most 39.5 mV, at ff and 70 C (recovery_supply testbench, commit 287e112, extracted core, rest schematic).
+The reset loop's linear response needs seconds to bring vint back from saturation, and the recovery path that would shorten this is not built. After power-up, or after a DC input step of 5 nA, vint is therefore not back within 50 mV of vref by the end of any recovery testbench (15 ms, and 11 ms after the step to zero), and a 1 nA tone after the step to zero is not amplified. A 50 mV supply step at 5 nA of DC input moves vint by at most 39.5 mV, at ff and 70 C (recovery_supply testbench, commit 2ed2c60, extracted core, rest schematic).
 
 .. include:: datasheet_recovery.inc
 
