@@ -36,12 +36,12 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
      - A read frame, or a frame one clock short or long, rewrites the code and moves the gain by up to 25%. sdo is unknown after reset.
      - medium
      - A write bit, application only after exactly eight clocks, read frames that change nothing, and the shift register and counter cleared on reset and on each fall of cs_n.
-     - Not built yet. The trim logic, its bench and its reset test stand in signoff/pending.
+     - Row logic_bench (bench logic: the self-checking testbench sends short, long and read frames to every address and resets in mid-frame, and the reset test fails on any unknown output), met with 0 failures in the sign-off run named in the README (Results). The fall of cs_n starts a new frame through a frame mark that the first sclk edge reads, so that no clear races the apply at the rise of cs_n (Trim interface, section Frames). The planted fault long_frame_applies is caught by that row.
    * - DR6
      - A supply step moves vh's reference and the reducer's input node by different fractions of vdd and drives about 0.4 nA into iin at 5 nA DC input.
      - medium
      - vh's reference and the reducer's input node come from one node: H's input and the buffer that holds the reducer's input node both take vref.
-     - The recovery deck recovery_supply, a 50 mV supply step at 5 nA, with its settle_ms row, in CI and in signoff/pending with the recovery path.
+     - The recovery deck recovery_supply, a 50 mV supply step at 5 nA, with its settle_ms row, met in the sign-off run named in the README (Results): vint moves by at most 39.5 mV and never leaves the 50 mV window.
    * - DR7
      - The locked limits are of kind models, so a configuration of kind analog cannot include them, and DRC, LVS and extraction of the drawn cells would be judged nowhere.
      - medium
@@ -56,7 +56,7 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
      - k = 1/200 as a plain capacitor ratio with R1 = 100 GOhm needs C2 = 60 pF, twice the area of the signal path.
      - low
      - R1 near 1 TOhm or a capacitive T-network, and H's capacitors under 10 pF in all. R1 is about 2 TOhm at 27 C, C1 is 34 fF and C2 is 6.8 pF.
-     - The reset loop's capacitor sizes in its netlist. The area of the drawn cell is not built yet.
+     - The reset loop's capacitor sizes in its netlist, and the drawn cell's area, 37,348 um², in the core sign-off run named in the README (Results).
    * - DR10
      - The temperature budget was referred to 30 C and left out the trim residual, which together reach 3.3% at 70 C.
      - low
@@ -95,7 +95,7 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - RV-4
      - 56 fA/rtHz at ff and 70 C against 60, with the reset path at 31 fA/rtHz against 22 budgeted.
      - medium
-     - The terms are listed by block at tt, ss and ff (Input noise at 10 kHz). The largest, the reset path's nmos output device, is not cut, because its fix changes the drawn reducer. It stands in signoff/pending.
+     - The terms are listed by block at tt, ss and ff (Input noise at 10 kHz). The largest, the reset path's nmos output device, is not cut: it carries the input current, and three changes tried on the reset path are recorded (Reset path above its noise budget). It stands in signoff/pending.
      - Rows input_noise and input_noise_stretch, and the noise_terms bench.
    * - R3-1
      - An extracted cell is flat, so nodesets inside a drawn cell name nodes that no longer exist, and ngspice drops them with a warning.
