@@ -270,11 +270,29 @@ def ac_run(tmp_path, corners):
     return spec.parent
 
 
-def draw(tmp_path, ac, only):
+def noise_run(tmp_path, corners):
+    spec = tmp_path / "cortia.sim.datasheet_noise" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    for corner in corners:
+        folder = spec / "datasheet_noise" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "cells_core.spice", folder / "cells.spice")
+        shutil.copy(CASES / "datasheet_ac_run.log", folder / "run.log")
+        (folder / "post.log").write_text("")
+        shutil.copy(CASES / "datasheet_noise.txt", folder / "datasheet_noise.txt")
+    return spec.parent
+
+
+def draw(tmp_path, ac, only, noise=None):
+    # every run folder lies in tmp_path, so that the runs of a working tree are never read
     out = tmp_path / "out"
     out.mkdir()
-    status = plots.main(["--commit", "abc1234", "--config", str(CONFIG), "--ac", str(ac), "--out", str(out),
-                         "--only", only])
+    nothing = tmp_path / "nothing"
+    noise = nothing if noise is None else noise
+    status = plots.main(["--commit", "abc1234", "--config", str(CONFIG), "--ac", str(ac), "--noise", str(noise),
+                         "--model", str(nothing), "--run", str(nothing), "--recovery", str(nothing),
+                         "--out", str(out), "--only", only])
     return status, sorted(path.name for path in out.iterdir())
 
 
@@ -302,10 +320,11 @@ def test_no_plot_from_a_garbled_curve(tmp_path):
     assert made == []
 
 
-def test_no_noise_plot_without_the_model(tmp_path):
-    status, made = draw(tmp_path, tmp_path / "nothing", "noise")
+def test_no_noise_plot_without_the_model(tmp_path, capsys):
+    status, made = draw(tmp_path, tmp_path / "nothing", "noise", noise_run(tmp_path, ["tt", "ss", "ff"]))
     assert status != 0
     assert made == []
+    assert "the model's noise terms are not there" in capsys.readouterr().err
 
 
 def test_no_plot_from_a_run_whose_post_script_failed(tmp_path):
