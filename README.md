@@ -75,7 +75,7 @@ The error model (Error model) takes its parameters from testbenches of the cells
 
 The project's own rows of the same run: a 14 nA tone at 10 kHz on 5 nA of DC keeps its transimpedance within 0.12% of a 1 nA tone's at every corner (recovery_idle), and a 50 mV supply step at 5 nA moves vint by at most 39.5 mV (ff, 70 C), so it never leaves the 50 mV window (recovery_supply). The recovery path is not built. Without it, after power-up or a DC step of 5 nA vint is not back within 50 mV of vref by the end of each recovery deck, 15 ms, so the decks print 1000 ms (recovery_powerup, recovery_pos, recovery_neg, recovery_zero) and the tone after the last step reads 100% off its ac value (recovery_tone). The linear loop alone needs seconds. Three designs of the recovery path are recorded among the design failures, and these rows stand in signoff/pending.
 
-The references reach their taps through pseudo-resistor pairs, which carry only picoamperes on a large difference, so after power-up they settle in a time of the order of a second, while vint follows vref through the reset loop. The input range at 10 kHz is 14 nA peak at tt, which swings vint by about 0.45 V, and the idle row shows it at every corner and at the crossings (Crossings of the operating ranges). `make signoff` took 15.5 minutes on 8 cores for both configurations.
+The references reach their taps through pseudo-resistor pairs, which carry only picoamperes on a large difference, so after power-up they settle in a time of the order of a second, while vint follows vref through the reset loop. The input range at 10 kHz is 14 nA peak at tt, which swings vint by about 0.45 V, and the idle row shows it at every corner and at the crossings (Crossings of the operating ranges). `make signoff` took 15.5 minutes on 8 cores for both configurations. `bash .ci/run` on a clean clone of commit 7758461 with an empty HOME took 13.8 minutes on 8 cores: 246 tests passed, `signoff run signoff/core.toml` ended in SIGNOFF PASS and `signoff run signoff/cortia.toml` in SIGNOFF OPEN, with every figure equal to those above.
 
 ## Sign-off
 
