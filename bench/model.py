@@ -108,11 +108,6 @@ def replica(elements, suffix, nets):
     return "\n".join(lines)
 
 
-def settled_op(name, prefix="xdut."):
-    # the flat decks name the channel's nets without the instance's prefix
-    return TRIM_BENCH.settled_op(name).replace("xdut.", prefix)
-
-
 def write_noise(path):
     # a swept noise run leaves its integrated plot current, and its spectra are the plot before it.
     # Plot numbers run on across analyses and resets, so the plot is found by its place in the list.
@@ -335,7 +330,7 @@ def reset_deck(header, netlist_path, cell, reset_ports, vdd):
             noise = f"""noise v(vint) iin {NOISE_SWEEP} 1
 {write_noise("noise_front.raw")}noise v(xreset.vh, xreset.x) iin {NOISE_SWEEP} 1
 {write_noise("noise_hamp.raw")}"""
-        runs.append(f"""{step}{settled_op(f"err_{tag}", "")}echo "vint_err_{tag}_mv = $&err_{tag}"
+        runs.append(f"""{step}{TRIM_BENCH.settled_op(f"err_{tag}", prefix="")}echo "vint_err_{tag}_mv = $&err_{tag}"
 ac {RESET_SWEEP}
 write reset_{tag}.raw v(vint) v(xreset.vh) v(xreset.x) i(vret)
 {noise}""")
@@ -366,7 +361,7 @@ def channel_deck(header, netlist_path, vdd):
     runs = []
     for code in CHECK_CODES:
         runs.append(f"""{TRIM_BENCH.alter_code(TRIM_BENCH.code_levels(code, vdd))}
-{settled_op(f"err_code_{code}")}echo "vint_err_code_{code}_mv = $&err_code_{code}"
+{TRIM_BENCH.settled_op(f"err_code_{code}")}echo "vint_err_code_{code}_mv = $&err_code_{code}"
 ac lin 1 {spice_number(CHECK_FREQUENCY_HZ)} {spice_number(CHECK_FREQUENCY_HZ)}
 let zt_real = real(v(out))
 let zt_imag = imag(v(out))
@@ -393,7 +388,7 @@ set retries = 0
 alterparam idc = {NOISE_IDC_A!r}
 reset
 {TRIM_BENCH.alter_code(TRIM_BENCH.code_levels(NOISE_CODE, vdd))}
-{settled_op("err_noise")}echo "vint_err_noise_mv = $&err_noise"
+{TRIM_BENCH.settled_op("err_noise")}echo "vint_err_noise_mv = $&err_noise"
 noise v(out) iin lin 1 {spice_number(CHECK_FREQUENCY_HZ)} {spice_number(CHECK_FREQUENCY_HZ)}
 let in_fa = inoise_spectrum*1e15
 echo "in_channel_fa = $&in_fa"

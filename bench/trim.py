@@ -38,14 +38,14 @@ def channel_subcircuit():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def settled_op(name):
+def settled_op(name, prefix="xdut."):
     """op, retried with other gmin step factors while vint sits off vref.
 
     A failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled, and a
     collapsed reference can leave vint beside it, so vref is held to vdd/2 as well.
     """
-    error = "(v(xdut.vint) - v(xdut.vref))*1000"
-    retries = "".join(f"""if abs({name}) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+    error = f"(v({prefix}vint) - v({prefix}vref))*1000"
+    retries = "".join(f"""if abs({name}) gt 50 or abs(v({prefix}vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor={factor}
@@ -53,7 +53,7 @@ def settled_op(name):
   let {name} = {error}
 end
 """ for factor in (3, 6))
-    collapsed = f"if abs(v(xdut.vref) - v(vdd)/2) gt 0.05\n  let {name} = 1000\nend\n"
+    collapsed = f"if abs(v({prefix}vref) - v(vdd)/2) gt 0.05\n  let {name} = 1000\nend\n"
     return f"op\nlet {name} = {error}\n{retries}{collapsed}"
 
 
