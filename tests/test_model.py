@@ -309,7 +309,7 @@ def test_noise_point_without_its_reset_point_fails():
 # rawfiles
 
 def test_ascii_rawfile():
-    vectors = read_raw(CASES / "raw_ac.raw")
+    vectors = read_raw(CASES / "raw_ac_case.txt")
     assert list(vectors) == ["frequency", "v(b)"]
     assert vectors["frequency"].real.tolist() == [1e3, 1e4, 1e5]
     assert vectors["v(b)"][1] == 0.5 - 0.5j
@@ -326,7 +326,7 @@ def test_binary_rawfile(tmp_path):
 
 def test_rawfile_cut_short_fails():
     with pytest.raises(RawError):
-        read_raw(CASES / "raw_cut_short.raw")
+        read_raw(CASES / "raw_cut_short_case.txt")
 
 
 def test_missing_rawfile_fails(tmp_path):
