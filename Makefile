@@ -67,10 +67,8 @@ flow:
 	signoff sim signoff/cortia.toml flow --corner tt
 
 # the datasheet's curves at tt, ss and ff, then its plots and tables from the latest whole run, not in CI.
-# A recovery deck's sim exits 1 while its row is missed, so its status is not used, and plots.py fails
-# on any trace that a run did not write.
+# The recovery traces are those that the whole run's recovery decks wrote.
 DATASHEET_BENCHES := datasheet_ac datasheet_noise
-RECOVERY_BENCHES := recovery_powerup recovery_pos recovery_neg recovery_zero recovery_supply
 COMMIT ?= $(shell git describe --always --dirty)
 WHOLE_RUN := build/signoff/cortia
 
@@ -78,7 +76,6 @@ WHOLE_RUN := build/signoff/cortia
 datasheet: $(VENV)/done layout
 	@test -f $(WHOLE_RUN)/report.json || { echo "no whole run in $(WHOLE_RUN)"; exit 1; }
 	@for bench in $(DATASHEET_BENCHES); do signoff sim signoff/cortia.toml $$bench --corner tt,ss,ff -j 2 || exit 1; done
-	@for bench in $(RECOVERY_BENCHES); do signoff sim signoff/cortia.toml $$bench --corner tt,ss,ff -j 2; done
 	@if grep -q '^name = "model"$$' signoff/cortia.toml; then signoff sim signoff/cortia.toml model --corner tt -j 2 || exit 1; fi
 	@status=0; \
 	$(PYTHON) doc/plots.py --commit $(COMMIT) --run $(WHOLE_RUN) || status=1; \

@@ -276,13 +276,11 @@ def input_ranges(setting):
 
 
 def recovery(setting):
+    # the whole sign-off run holds every recovery deck at every place that the datasheet shows
+    folder = Path(setting.args.run)
     traces = {}
     labels = []
-    for folder in setting.args.recovery:
-        folder = Path(folder)
-        bench = folder.name.split(".sim.")[-1]
-        if bench not in RECOVERY:
-            raise RunError(f"{folder} is not the run of a recovery deck ({', '.join(RECOVERY)})")
+    for bench in RECOVERY:
         places = bench_places(folder, bench, setting)
         for name, (place, label) in places.items():
             trace = runs.read_columns(folder / "spec" / bench / name / "vint_error.txt", ("time", "vint_error"))
@@ -290,9 +288,6 @@ def recovery(setting):
             labels.append(label)
         order = {name: index for index, name in enumerate(CORNERS)}
         traces[bench].sort(key=lambda item: (order.get(item[0].corner, 9), item[0].temp or 0))
-    missing = [bench for bench in RECOVERY if bench not in traces]
-    if missing:
-        raise RunError(f"no recovery runs of {', '.join(missing)}")
     label = one_label(labels, "recovery runs")
 
     def draw(figure):
@@ -313,10 +308,9 @@ def recovery(setting):
         panels.flat[5].axis("off")
         panels.flat[5].legend(handles, names, fontsize=7, loc="center")
 
-    folders = ", ".join(str(Path(folder)) for folder in setting.args.recovery)
     caption = (f"vint - vref against time in the recovery decks, as simulated, at each corner at 0 C (solid) and "
-               f"70 C (dashed). Each step, and the end of the supply ramp, is at 0.1 ms, and the grey band is the ±50 mV window. From the runs in "
-               f"{folders} on commit {setting.args.commit}, {label}.")
+               f"70 C (dashed). Each step, and the end of the supply ramp, is at 0.1 ms, and the grey band is the ±50 mV window. From "
+               f"{setting.run_text(folder, 'the recovery decks of the whole sign-off run')}, {label}.")
     return draw, caption
 
 
@@ -345,7 +339,6 @@ def main(argv=None):
     parser.add_argument("--ac", default="build/signoff/cortia.sim.datasheet_ac")
     parser.add_argument("--noise", default="build/signoff/cortia.sim.datasheet_noise")
     parser.add_argument("--model", default="build/signoff/cortia.sim.model")
-    parser.add_argument("--recovery", nargs="+", default=[f"build/signoff/cortia.sim.{bench}" for bench in RECOVERY])
     parser.add_argument("--out", default="doc")
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), default=list(PLOTS))
     args = parser.parse_args(argv)

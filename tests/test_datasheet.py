@@ -291,7 +291,7 @@ def draw(tmp_path, ac, only, noise=None):
     nothing = tmp_path / "nothing"
     noise = nothing if noise is None else noise
     status = plots.main(["--commit", "abc1234", "--config", str(CONFIG), "--ac", str(ac), "--noise", str(noise),
-                         "--model", str(nothing), "--run", str(nothing), "--recovery", str(nothing),
+                         "--model", str(nothing), "--run", str(nothing),
                          "--out", str(out), "--only", only])
     return status, sorted(path.name for path in out.iterdir())
 
