@@ -23,7 +23,7 @@ vd0 d0 0 0
 * integrator's input, so that both drawn cells and the recovery path are inside the loop.
 * the injection sources are 0 V and 0 A, so the operating point is the channel's own.
 xbias iref vcmi vref vcm ib_int ib_diff ib_reset vdd 0 bias
-xint iin vint vcmi ib_int vdd 0 integrator
+xint iin vint vcmi ib_int int_over vdd 0 integrator
 xreset vint ret vref ib_reset vdd 0 reset_loop
 xdiff vint out vcm d4 d3 d2 d1 d0 ib_diff vdd 0 differentiator
 vinj_r ret iin dc 0 ac 0

@@ -205,24 +205,24 @@ fa1b vdd a1b_ib vsense_int 1
 fa2g vdd a2g_ib vsense_diff 1
 
 * Ci, with vint driven and iin held at vcmi
-xcia cia_iin cia_vint ref_vcmi cia_ib vdd 0 integrator
+xcia cia_iin cia_vint ref_vcmi cia_ib cia_over vdd 0 integrator
 vcia_out cia_vint ref_mid dc 0 ac 1
 vcia_in cia_iin ref_vcmi dc 0
 
 * everything on iin, with iin driven and vint held
-xcib cib_iin cib_vint ref_vcmi cib_ib vdd 0 integrator
+xcib cib_iin cib_vint ref_vcmi cib_ib cib_over vdd 0 integrator
 vcib_out cib_vint ref_mid dc 0
 vcib_in cib_iin ref_vcmi dc 0 ac 1
 
 * A1's gain: vcmi driven, iin at ac ground and held at dc by feedback from vint
 bset a1_set 0 v = 2*v(ref_vcmi) - v(ref_mid)
-xa1a a1a_iin a1a_vint a1a_vcmi a1a_ib vdd 0 integrator
+xa1a a1a_iin a1a_vint a1a_vcmi a1a_ib a1a_over vdd 0 integrator
 va1a a1a_vcmi ref_vcmi dc 0 ac 1
 ca1a_ground a1a_iin 0 1
 ra1a_feedback a1a_vint a1a_iin 1e9
 ra1a_set a1a_iin a1_set 1e9
 ca1a_load a1a_vint 0 {spice_number(A1_LOADS_F[0])}
-xa1b a1b_iin a1b_vint a1b_vcmi a1b_ib vdd 0 integrator
+xa1b a1b_iin a1b_vint a1b_vcmi a1b_ib a1b_over vdd 0 integrator
 va1b a1b_vcmi ref_vcmi dc 0 ac 1
 ca1b_ground a1b_iin 0 1
 ra1b_feedback a1b_vint a1b_iin 1e9
@@ -264,7 +264,7 @@ def noise_deck(header, netlist_path, wires, load):
 * the integrator as in the channel: its source on iin, the bank at the noise code on vint, its
 * references and bias straight from the bias cell, and its dc held by a TOhm stand-in for the reset loop
 bset a1_set 0 v = 2*v(ref_vcmi) - v(ref_mid)
-xa1n a1n_iin a1n_vint vcmi_b ib_int vdd 0 integrator
+xa1n a1n_iin a1n_vint vcmi_b ib_int a1n_over vdd 0 integrator
 ia1n 0 a1n_iin dc 0 ac 1
 ca1n_source a1n_iin 0 {spice_number(SOURCE_F + wires.get("iin", 0.0))}
 ca1n_wire a1n_vint 0 {spice_number(wires.get("vint", 0.0))}
@@ -380,7 +380,9 @@ echo "zt_code_{code}_imag = $&zt_imag"
 
 .param idc=0
 {stimulus([0, 0, 0, 0, 0])}
-xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+vsettle settle 0 0
+cover over 0 5f
+xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 
 .control
 set retries = 0

@@ -19,7 +19,9 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+vsettle settle 0 0
+cover over 0 5f
+xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 
 .control
 * a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,

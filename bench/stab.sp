@@ -28,7 +28,7 @@ xbias iref vcmi vref vcm ib_int ib_diff ib_reset vdd 0 bias
 xota iin vcmi int_out ib_int vdd 0 a1_ota
 vinj_int int_out vint dc 0 ac 0
 iinj_int 0 vint dc 0 ac 0
-xci vint iin sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xci iin vint sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 cw_iin iin 0 20f
 cw_vint vint 0 10f
 

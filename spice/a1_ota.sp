@@ -9,8 +9,8 @@ xmp_pref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=
 xmp_ncas ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode bias diodes
-* narrow lvt diode puts ncas about 0.6 v above the fold nodes' 0.25 v
-xmn_ncas ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long lvt diode keeps the fold sinks about 0.12 v above their vdsat, so mismatch cannot push them into triode
+xmn_ncas ncas ncas vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak diode leaves about 0.2 v across the top mirror
 xmp_pcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

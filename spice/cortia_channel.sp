@@ -1,8 +1,8 @@
 * cortia transimpedance channel
 
-.subckt cortia_channel iin out d4 d3 d2 d1 d0 iref vdd vss
+.subckt cortia_channel iin out d4 d3 d2 d1 d0 iref settle over vdd vss
 xbias iref vcmi vref vcm ib_int ib_diff ib_reset vdd vss bias
-xint iin vint vcmi ib_int vdd vss integrator
+xint iin vint vcmi ib_int over vdd vss integrator
 xreset vint iin vref ib_reset vdd vss reset_loop
 xdiff vint out vcm d4 d3 d2 d1 d0 ib_diff vdd vss differentiator
 

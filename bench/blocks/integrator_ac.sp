@@ -12,7 +12,7 @@ vlow vlow 0 {2*vcmi-vdd/2}
 ibias 0 ibias 10u
 
 * integrator with source and loads
-xdut iin vint vcmi ibias vdd 0 integrator
+xdut iin vint vcmi ibias dut_over vdd 0 integrator
 iin 0 iin dc 0 ac 1
 cs iin 0 2p
 cred iin 0 50f
@@ -26,7 +26,7 @@ rdc2 iin vlow 1e12
 * same with cd at code 31
 ibias31 0 ibias31 10u
 vsup31 vdd31 0 {vdd}
-x31 iin31 vint31 vcmi ibias31 vdd31 0 integrator
+x31 iin31 vint31 vcmi ibias31 31_over vdd31 0 integrator
 iin31 0 iin31 dc 0 ac 1
 cs31 iin31 0 2p
 cred31 iin31 0 50f
@@ -68,7 +68,8 @@ vciprobe ciprobe 0 {sw_cap_mim_ca*1e15*(15.65+sw_cap_mim_dw*1e6)**2}
 rciprobe ciprobe 0 1
 
 .control
-save vint vint31 iin vdd olout hiout loout ciprobe vsup#branch
+save vint vint31 iin vdd olout hiout loout ciprobe vsup#branch xol.fold1 xol.fold2 xol.ncas
+save @m.xol.xmn_sink1.msky130_fd_pr__nfet_01v8[vdsat] @m.xol.xmn_sink2.msky130_fd_pr__nfet_01v8[vdsat]
 op
 let vint_err_mv = (v(vint) - v(vdd)/2)*1000
 let idd_ma = -i(vsup)*1000
@@ -87,6 +88,14 @@ echo "iin_v = $&iin_v"
 echo "ci_ff = $&ci_ff"
 echo "swing_high_v = $&swing_high_v"
 echo "swing_low_v = $&swing_low_v"
+
+* fold sinks above their saturation voltage, at vint = vdd/2
+let sink1_margin_mv = (v(xol.fold1) - @m.xol.xmn_sink1.msky130_fd_pr__nfet_01v8[vdsat])*1000
+let sink2_margin_mv = (v(xol.fold2) - @m.xol.xmn_sink2.msky130_fd_pr__nfet_01v8[vdsat])*1000
+let ncas_v = v(xol.ncas)
+echo "sink1_margin_mv = $&sink1_margin_mv"
+echo "sink2_margin_mv = $&sink2_margin_mv"
+echo "ncas_v = $&ncas_v"
 set ci_ff = $&ci_ff
 
 ac dec 40 1 1e9

@@ -10,7 +10,7 @@ vmid mid 0 {vdd/2}
 vlow low 0 {1-vdd/2}
 ibias 0 ibias 10u
 
-xdut iin vint vcmi ibias vdd 0 integrator
+xdut iin vint vcmi ibias dut_over vdd 0 integrator
 iin 0 iin dc 0 ac 1
 cs iin 0 2p
 

@@ -14,7 +14,7 @@ vlow vlow 0 {2*vcmi-vdd/2}
 ibias 0 ibias 10u
 
 * integrator with source and loads
-xdut iin vint vcmi ibias vdd 0 integrator
+xdut iin vint vcmi ibias dut_over vdd 0 integrator
 iin 0 iin dc 0 ac 1
 cs iin 0 2p
 cred iin 0 50f
