@@ -9,13 +9,20 @@ module cortia_trim_reset_test;
   logic cs_n = 1'b1;
   logic sclk = 1'b0;
   logic sdi = 1'b0;
+  logic over0 = 1'b0;
+  logic over1 = 1'b0;
+  logic over2 = 1'b0;
+  logic over3 = 1'b0;
   logic sdo;
   logic [4:0] code0, code1, code2, code3;
+  logic settle0, settle1, settle2, settle3;
 
   cortia_trim dut (.*);
 
   int checks = 0;
   int failures = 0;
+  integer seed = 90731;
+  logic [15:0] received;
 
   function automatic void check(bit good, string what);
     checks++;
@@ -32,6 +39,10 @@ module cortia_trim_reset_test;
     check(!$isunknown(code1), $sformatf("%s: code1 is %b", when, code1));
     check(!$isunknown(code2), $sformatf("%s: code2 is %b", when, code2));
     check(!$isunknown(code3), $sformatf("%s: code3 is %b", when, code3));
+    check(!$isunknown(settle0), $sformatf("%s: settle0 is %b", when, settle0));
+    check(!$isunknown(settle1), $sformatf("%s: settle1 is %b", when, settle1));
+    check(!$isunknown(settle2), $sformatf("%s: settle2 is %b", when, settle2));
+    check(!$isunknown(settle3), $sformatf("%s: settle3 is %b", when, settle3));
   endfunction
 
   function automatic void check_reset_values(string when);
@@ -40,12 +51,25 @@ module cortia_trim_reset_test;
     check(code1 === RESET_CODE, $sformatf("%s: code1 is %b, not %b", when, code1, RESET_CODE));
     check(code2 === RESET_CODE, $sformatf("%s: code2 is %b, not %b", when, code2, RESET_CODE));
     check(code3 === RESET_CODE, $sformatf("%s: code3 is %b, not %b", when, code3, RESET_CODE));
+    check(settle0 === 1'b1, $sformatf("%s: settle0 is %b, not 1", when, settle0));
+    check(settle1 === 1'b1, $sformatf("%s: settle1 is %b, not 1", when, settle1));
+    check(settle2 === 1'b1, $sformatf("%s: settle2 is %b, not 1", when, settle2));
+    check(settle3 === 1'b1, $sformatf("%s: settle3 is %b, not 1", when, settle3));
   endfunction
 
-  task automatic clock_bits(logic [7:0] bits, int edges);
+  // flags toggled off the host's 10 ns grid, so asynchronous to sclk
+  always begin
+    #((1 + $unsigned($random(seed)) % 700000) / 1000.0);
+    {over3, over2, over1, over0} = $random(seed);
+  end
+
+  task automatic clock_bits(logic [15:0] bits, int edges);
     for (int edge_index = 0; edge_index < edges; edge_index++) begin
-      #(HALF_PERIOD / 2) sdi = bits[7 - edge_index];
-      #(HALF_PERIOD / 2) sclk = 1'b1;
+      #(HALF_PERIOD / 2) sdi = bits[15 - edge_index];
+      #(HALF_PERIOD / 2);
+      check_known($sformatf("before edge %0d", edge_index + 1));
+      received = {received[14:0], sdo};
+      sclk = 1'b1;
       #(HALF_PERIOD) sclk = 1'b0;
       check_known($sformatf("edge %0d", edge_index + 1));
     end
@@ -57,7 +81,7 @@ module cortia_trim_reset_test;
   end
 
   initial begin
-    $timeformat(-9, 0, " ns", 1);
+    $timeformat(-9, 3, " ns", 1);
 
     // reset from power-up
     #(HALF_PERIOD) rst_n = 1'b0;
@@ -67,37 +91,65 @@ module cortia_trim_reset_test;
 
     // the port is busy while reset is held
     cs_n = 1'b0;
-    clock_bits(8'b1_01_00011, 8);
+    clock_bits(16'b1_00_01_000000_00011, 16);
     cs_n = 1'b1;
     #(HALF_PERIOD);
-    check_known("frame during reset");
-    check_reset_values("frame during reset");
+    check_known("code write during reset");
+    check_reset_values("code write during reset");
+    cs_n = 1'b0;
+    clock_bits(16'b1_01_00_000000_00000, 16);
+    cs_n = 1'b1;
+    #(HALF_PERIOD);
+    check_known("settle write during reset");
+    check_reset_values("settle write during reset");
 
     #(HALF_PERIOD) rst_n = 1'b1;
     #(HALF_PERIOD);
     check_known("reset released");
     check_reset_values("reset released");
 
-    // one write, then a reset in the middle of a read
+    // status and settle read back after the release
     cs_n = 1'b0;
-    clock_bits(8'b1_10_00101, 8);
+    received = '0;
+    clock_bits(16'b0_10_00_000000_00000, 16);
     #(HALF_PERIOD) cs_n = 1'b1;
     #(HALF_PERIOD);
-    check_known("after a write");
-    check(code2 === 5'd5, $sformatf("after a write: code2 is %b, not 00101", code2));
+    check(!$isunknown(received), $sformatf("status read after reset: %b", received));
+    cs_n = 1'b0;
+    received = '0;
+    clock_bits(16'b0_01_00_000000_00000, 16);
+    #(HALF_PERIOD) cs_n = 1'b1;
+    #(HALF_PERIOD);
+    check(received[4:0] === 5'b01111, $sformatf("settle read after reset: %b, not 01111", received[4:0]));
 
-    cs_n = 1'b0;
-    clock_bits(8'b0_10_00000, 5);
-    rst_n = 1'b0;
-    #1;
-    check_known("reset in a frame");
-    check_reset_values("reset in a frame");
-    #(HALF_PERIOD) rst_n = 1'b1;
-    clock_bits(8'b000_00000, 3);
-    #(HALF_PERIOD) cs_n = 1'b1;
-    #(HALF_PERIOD);
-    check_known("after the cut frame");
-    check_reset_values("after the cut frame");
+    // a code and a settle write, then a reset in the middle of each kind of read
+    for (int select = 0; select < 4; select++) begin
+      cs_n = 1'b0;
+      clock_bits(16'b1_00_10_000000_00101, 16);
+      #(HALF_PERIOD) cs_n = 1'b1;
+      #(HALF_PERIOD);
+      cs_n = 1'b0;
+      clock_bits(16'b1_01_00_000000_00000, 16);
+      #(HALF_PERIOD) cs_n = 1'b1;
+      #(HALF_PERIOD);
+      check_known("after two writes");
+      check(code2 === 5'd5, $sformatf("after two writes: code2 is %b, not 00101", code2));
+      check({settle3, settle2, settle1, settle0} === 4'b0000,
+            $sformatf("after two writes: settle3..0 are %b, not 0000", {settle3, settle2, settle1, settle0}));
+
+      cs_n = 1'b0;
+      clock_bits({1'b0, 2'(select), 13'b10_000000_00000}, 12);
+      rst_n = 1'b0;
+      #1;
+      check_known("reset in a read");
+      check_reset_values("reset in a read");
+      #(HALF_PERIOD) rst_n = 1'b1;
+      clock_bits(16'b0, 4);
+      #(HALF_PERIOD) cs_n = 1'b1;
+      #(HALF_PERIOD);
+      check_known("after the cut read");
+      check_reset_values("after the cut read");
+    end
 
     $display("summary: checks %0d failures %0d", checks, failures);
     $finish;

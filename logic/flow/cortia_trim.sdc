@@ -24,10 +24,15 @@ set_output_delay -clock sclk $host_delay [get_ports sdo]
 
 # static ports
 # rst_n is released while the port is idle, so its recovery is not timed against either clock.
-# The codes only set the Cd switches between frames, so they are bounded loosely, to half an
-# sclk period after the rise of cs_n.
+# The codes and settle bits are levels that change only between frames, so they are bounded
+# loosely, to half an sclk period after the rise of cs_n.
 set_false_path -from [get_ports rst_n]
-set_max_delay $half_period -to [get_ports {code0[*] code1[*] code2[*] code3[*]}]
+set_max_delay $half_period -to [get_ports {code0[*] code1[*] code2[*] code3[*] settle0 settle1 settle2 settle3}]
+
+# overload flags
+# The comparators switch at any time, and each flag passes a two-stage synchronizer on sclk
+# before it is read, so the inputs are not timed.
+set_false_path -from [get_ports {over0 over1 over2 over3}]
 
 # sign-off derate
 set_timing_derate -early 0.95
