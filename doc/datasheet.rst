@@ -158,7 +158,7 @@ The two codes must differ, and a sweep that misses 10 kHz, has fewer than three 
 Trim interface
 ==============
 
-cortia_trim is a serial port in SPI mode 0 that holds the Cd codes of four channels, of which this channel uses code0. While cs_n is low, each rising edge of sclk shifts one bit of sdi in, MSB first, and sdo changes on the falling edge. It is synthesised and routed on sky130hd by the stock OpenROAD flow.
+cortia_trim is a serial port in SPI mode 0 that holds the Cd codes and the settle bits of four channels and reports their overload flags. This channel uses code0, settle0 and over0. While cs_n is low, each rising edge of sclk shifts one bit of sdi in, MSB first, and sdo changes on the falling edge. It is synthesised and routed on sky130hd by the stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -168,16 +168,56 @@ cortia_trim is a serial port in SPI mode 0 that holds the Cd codes of four chann
      - Frame bit
      - Contents
    * - 1
-     - 7
+     - 15
      - write bit, 1 to write and 0 to read
    * - 2, 3
-     - 6, 5
-     - channel address
-   * - 4 to 8
+     - 14, 13
+     - register select
+   * - 4, 5
+     - 12, 11
+     - channel address, used by the code register only
+   * - 6 to 11
+     - 10 to 5
+     - not used
+   * - 12 to 16
      - 4 to 0
-     - code, MSB first, ignored in a read frame
+     - data, MSB first, ignored in a read frame
 
-A frame is applied when cs_n rises, and only if exactly eight rising edges were counted since cs_n fell and the write bit is set. A read frame, or a frame of fewer or more than eight edges, changes nothing. In every frame sdo carries the addressed channel's code, MSB first, during the last five bits. While rst_n is low every code is 16 and the bit count and the shift register are cleared, and each fall of cs_n starts a new frame that keeps no bit of the last one.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 44 16 18
+
+   * - Select
+     - Register
+     - Data bits 4 to 0
+     - Access
+     - Reset value
+   * - 0
+     - code
+     - the addressed channel's code
+     - read and write
+     - 10000
+   * - 1
+     - settle
+     - 0, then settle3 to settle0
+     - read and write
+     - 01111
+   * - 2
+     - status
+     - 0, then over3 to over0 after a two-stage synchronizer
+     - read only
+     - not stored
+   * - 3
+     - none
+     - 00000
+     - read only
+     - not stored
+
+A frame is applied when cs_n rises, and only if exactly sixteen rising edges were counted since cs_n fell and the write bit is set. A read frame, a write to a read-only register, or a frame of fewer or more than sixteen edges changes nothing. In every frame sdo carries the selected register, MSB first, during the last five bits. While rst_n is low every code is 16, every settle bit is 1 and the bit count and the shift register are cleared, and each fall of cs_n starts a new frame that keeps no bit of the last one.
+
+A status read returns the over flags as sampled on rising edge 10 of the same frame, two rising edges before the readout takes them, and the host reads them on rising edges 13 to 16. The flags are not latched, so the host polls the status register.
+
+The host times the settle pulses, and the logic only stores the bits. After power-up and the release of rst_n the host keeps settle set for 0.5 ms and then clears it. On a rising edge of a channel's over flag, it ramps that channel's excitation off, sets the channel's settle bit for 0.5 ms, holds off for a further 1 ms and then ramps the excitation on.
 
 .. list-table::
    :header-rows: 1
@@ -191,10 +231,12 @@ A frame is applied when cs_n rises, and only if exactly eight rising edges were 
      - at most 20 ns
    * - cs_n fall to the first rising edge, last falling edge to cs_n rise
      - at least 50 ns, sclk low
+   * - over flags sampled
+     - rising edge 10 of a status read
    * - rst_n release
      - while the port is idle
 
-The routing, the timing at the slow and fast corners and the checks of the logic are given in Trim interface (Timing, Verification and Layout).
+The registers, the synchronizer, the routing, the timing at the slow and fast corners and the checks of the logic are given in Trim interface (Registers, Status synchronizer, Timing, Verification and Layout).
 
 Layout
 ======
