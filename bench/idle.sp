@@ -1,4 +1,4 @@
-cortia idle: a 14 nA tone at 10 kHz on 5 nA dc against a 1 nA tone, recovery path idle
+cortia idle: a 14 nA tone at 10 kHz on 5 nA dc against a 1 nA tone, with the overload flag low throughout
 .include $ROOT/spice/cortia_channel.sp
 .include $ROOT/bench/channel_nodeset.sp
 
@@ -31,7 +31,7 @@ xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 * so the stepping is retried with other step factors when vint is found off vref. vref itself
 * is checked against vdd/2 too, because a collapsed reference can leave vint beside it.
 set retries = 0
-save out xdut.vint xdut.vref vdd
+save out xdut.vint xdut.vref vdd over
 op
 let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
 if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
@@ -56,13 +56,17 @@ end
 echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
 
-* ten whole periods after the ramp and two more
-tran 1u 1.7m 0.7m 1u
-linearize out xdut.vint xdut.vref
+* ten whole periods after the ramp and two more, with the overload flag over the whole run
+tran 1u 1.7m 0 1u
+linearize out xdut.vint xdut.vref over
+let over_peak_v = vecmax(v(over))
+echo "over_peak_v = $&over_peak_v"
+let window = time ge 0.7m
+let share = mean(window)
 let phase = 2*pi*1e4*time
-let swing = v(out) - mean(v(out))
-let zt_large = sqrt((2*mean(swing*sin(phase)))^2 + (2*mean(swing*cos(phase)))^2)/14n
-let mean_large_mv = mean(v(xdut.vint) - v(xdut.vref))*1000
+let swing = (v(out) - mean(v(out)*window)/share)*window
+let zt_large = sqrt((2*mean(swing*sin(phase))/share)^2 + (2*mean(swing*cos(phase))/share)^2)/14n
+let mean_large_mv = mean((v(xdut.vint) - v(xdut.vref))*window)/share*1000
 set zt_large = "$&zt_large"
 set mean_large_mv = "$&mean_large_mv"
 

@@ -1,6 +1,7 @@
-cortia recovery_pos: dc input stepped from 0 to +5 nA, settling of vint
+cortia recovery_pos: dc input stepped from 0 to +5 nA, settling of vint with the host's settle pulse
 .include $ROOT/spice/cortia_channel.sp
 .include $ROOT/bench/channel_nodeset.sp
+.include $ROOT/bench/host.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts
@@ -9,7 +10,8 @@ cortia recovery_pos: dc input stepped from 0 to +5 nA, settling of vint
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
-iin 0 iin pwl(0 0 100u 0 101u 5n)
+.param dc_side=0
+iin 0 iin pwl(0 {dc_side*5n} 100u {dc_side*5n} 101u 5n)
 cs iin 0 2p
 cl out 0 5p
 
@@ -19,7 +21,8 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-vsettle settle 0 0
+* no settle after reset here: the deck starts from the benches' own operating point
+vreset_hold reset_hold 0 0
 cover over 0 5f
 xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 
@@ -28,7 +31,7 @@ xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 * so the stepping is retried with other step factors when vint is found off vref. vref itself
 * is checked against vdd/2 too, because a collapsed reference can leave vint beside it.
 set retries = 0
-save xdut.vint xdut.vref vdd
+save xdut.vint xdut.vref vdd over settle env
 op
 let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
 if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
@@ -54,9 +57,22 @@ echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
 echo "op_retries = $retries"
 
+* the step at 100 us, the host's settle pulse from over's rising edge
+tran 2u 6.1m 0 2u
+linearize vdd xdut.vint xdut.vref over settle
+let half = v(vdd)[0]/2
+set half = "$&half"
+meas tran over_rise when v(over)=$half rise=1
+meas tran settle_rise when v(settle)=$half rise=1
+meas tran settle_fall when v(settle)=$half fall=1
+let over_rise_us = (over_rise - 100u)*1e6
+let settle_start_us = (settle_rise - 100u)*1e6
+let settle_width_ms = (settle_fall - settle_rise)*1e3
+echo "over_rise_us = $&over_rise_us"
+echo "settle_start_us = $&settle_start_us"
+echo "settle_width_ms = $&settle_width_ms"
+
 * settled once vint stays within 50 mV of vref to the end of the run, which must itself end settled
-tran 2u 15.1m 0 2u
-linearize xdut.vint xdut.vref
 let error = abs(v(xdut.vint) - v(xdut.vref))
 let after = time gt 100u
 let outside = (error gt 0.05)*after
@@ -67,15 +83,19 @@ if settle_ms lt 0
   let settle_ms = 0
 end
 * a run that stops short or ends outside the window has not settled
-if time[length(time) - 1] lt 15.1m*0.999
+if time[length(time) - 1] lt 6.1m*0.999
   let settle_ms = 1000
 end
 if outside[length(time) - 1] > 0
   let settle_ms = 1000
 end
+* over must be low again once the hold-off has ended
+let late = time gt settle_fall + 1m
+let over_late_v = vecmax(v(over)*late)
 let error_end_mv = (v(xdut.vint)[length(time) - 1] - v(xdut.vref)[length(time) - 1])*1000
 let error_peak_mv = vecmax(error*after)*1000
 echo "settle_ms = $&settle_ms"
+echo "over_late_v = $&over_late_v"
 echo "error_end_mv = $&error_end_mv"
 echo "error_peak_mv = $&error_peak_mv"
 

@@ -1,6 +1,7 @@
 cortia recovery_zero: dc input stepped from -5 nA to 0, then a 1 nA tone at 10 kHz against ac
 .include $ROOT/spice/cortia_channel.sp
 .include $ROOT/bench/channel_nodeset.sp
+.include $ROOT/bench/host.sp
 
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts
@@ -9,10 +10,10 @@ cortia recovery_zero: dc input stepped from -5 nA to 0, then a 1 nA tone at 10 k
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
-* the tone's amplitude rises over five whole periods from 10.1 ms, so vint's mean stays on vref
 .param dc_side=0
 iin 0 iin pwl(0 {dc_side*5n} 100u {dc_side*5n} 101u 0)
-btone 0 iin i = 1n*min(max((time - 10.1m)/0.5m, 0), 1)*sin(2*pi*10k*(time - 10.1m))
+* the host's tone, its amplitude rising over five whole periods from 4.1 ms and gated by the host
+btone 0 iin i = 1n*min(max((time - 4.1m)/0.5m, 0), 1)*v(env)*sin(2*pi*10k*(time - 4.1m))
 iac 0 iin dc 0 ac 1
 cs iin 0 2p
 cl out 0 5p
@@ -23,7 +24,8 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-vsettle settle 0 0
+* no settle after reset here: the deck starts from the benches' own operating point
+vreset_hold reset_hold 0 0
 cover over 0 5f
 xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 
@@ -32,7 +34,7 @@ xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 * so the stepping is retried with other step factors when vint is found off vref. vref itself
 * is checked against vdd/2 too, because a collapsed reference can leave vint beside it.
 set retries = 0
-save out xdut.vint xdut.vref vdd
+save xdut.vint xdut.vref vdd over settle env
 alterparam dc_side = -1
 reset
 op
@@ -60,9 +62,22 @@ echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
 echo "op_retries = $retries"
 
+* the step at 100 us, the host's settle pulse from over's rising edge
+tran 2u 6.1m 0 2u
+linearize vdd xdut.vint xdut.vref over settle out env
+let half = v(vdd)[0]/2
+set half = "$&half"
+meas tran over_rise when v(over)=$half rise=1
+meas tran settle_rise when v(settle)=$half rise=1
+meas tran settle_fall when v(settle)=$half fall=1
+let over_rise_us = (over_rise - 100u)*1e6
+let settle_start_us = (settle_rise - 100u)*1e6
+let settle_width_ms = (settle_fall - settle_rise)*1e3
+echo "over_rise_us = $&over_rise_us"
+echo "settle_start_us = $&settle_start_us"
+echo "settle_width_ms = $&settle_width_ms"
+
 * settled once vint stays within 50 mV of vref to the end of the run, which must itself end settled
-tran 2u 11.1m 0 2u
-linearize out xdut.vint xdut.vref
 let error = abs(v(xdut.vint) - v(xdut.vref))
 let after = time gt 100u
 let outside = (error gt 0.05)*after
@@ -73,15 +88,19 @@ if settle_ms lt 0
   let settle_ms = 0
 end
 * a run that stops short or ends outside the window has not settled
-if time[length(time) - 1] lt 11.1m*0.999
+if time[length(time) - 1] lt 6.1m*0.999
   let settle_ms = 1000
 end
 if outside[length(time) - 1] > 0
   let settle_ms = 1000
 end
+* over must be low again once the hold-off has ended
+let late = time gt settle_fall + 1m
+let over_late_v = vecmax(v(over)*late)
 let error_end_mv = (v(xdut.vint)[length(time) - 1] - v(xdut.vref)[length(time) - 1])*1000
 let error_peak_mv = vecmax(error*after)*1000
 echo "settle_ms = $&settle_ms"
+echo "over_late_v = $&over_late_v"
 echo "error_end_mv = $&error_end_mv"
 echo "error_peak_mv = $&error_peak_mv"
 
@@ -91,16 +110,18 @@ set wr_singlescale
 set wr_vecnames
 wrdata vint_error.txt vint_error
 
-* four whole periods from 10.7 ms, after the ramp
-let window = (time ge 10.7m)*(time lt 11.1m)
+* four whole periods from 5.7 ms, after the host has ramped the tone on
+let window = (time ge 5.7m)*(time lt 6.1m)
 let share = mean(window)
-let phase = 2*pi*1e4*(time - 10.1m)
+let phase = 2*pi*1e4*(time - 4.1m)
 let swing = (v(out) - mean(v(out)*window)/share)*window
 let in_phase = 2*mean(swing*sin(phase))/share
 let quadrature = 2*mean(swing*cos(phase))/share
 let zt_tran = sqrt(in_phase^2 + quadrature^2)/1n
 let tone_mean_mv = mean((v(xdut.vint) - v(xdut.vref))*window)/share*1000
+let env_window = mean(v(env)*window)/share
 echo "tone_mean_mv = $&tone_mean_mv"
+echo "tone_envelope = $&env_window"
 set zt_tran_value = $&zt_tran
 
 ac lin 1 10k 10k
@@ -112,5 +133,6 @@ let zt_ac_mohm = zt_ac/1e6
 echo "zt_ac_mohm = $&zt_ac_mohm"
 echo "zt_ratio_signed_pct = $&zt_ratio_signed_pct"
 echo "zt_ratio_pct = $&zt_ratio_pct"
+
 .endc
 .end

@@ -13,17 +13,24 @@ cover over 0 10f
 vramp ramp 0 pwl(0 0.5 10u 0.5 110u 0.7)
 xramp ramp vcmi ibias over_ramp vdd 0 overload
 cramp over_ramp 0 10f
-isupr 0 ibias_r 0
+
+* a railed a1 drags iin above vdd and vcmi up to about 0.95 V, where the flag must still be set
+vfar_cmi far_cmi 0 0.95
+vfar_in far_in 0 {vdd+0.1}
+xfar far_in far_cmi ibias over_far vdd 0 overload
+cfar over_far 0 10f
 
 .control
-save over over_ramp ramp vdd vsup#branch
+save over over_ramp over_far ramp vdd vsup#branch
 op
-let idd_ua = -i(vsup)*1e6/2
+let idd_ua = -i(vsup)*1e6/3
 echo "idd_ua = $&idd_ua"
 let half = v(vdd)/2
 set half = "$&half"
 let over_idle = v(over)
 echo "over_idle_v = $&over_idle"
+let over_far = v(over_far)
+echo "over_far_v = $&over_far"
 
 dc vin 0.3 0.7 0.0005
 meas dc iin_low when v(over)=$half fall=1

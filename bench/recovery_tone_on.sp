@@ -1,0 +1,110 @@
+cortia recovery_tone_on: dc input stepped from 0 to +5 nA under a 14 nA tone at 10 kHz that the host leaves on through settle
+.include $ROOT/spice/cortia_channel.sp
+.include $ROOT/bench/channel_nodeset.sp
+.include $ROOT/bench/host.sp
+
+* the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
+* across a junction would move vint by volts
+.option gmin=1e-15
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+.param dc_side=0
+iin 0 iin pwl(0 0 1m 0 1.001m 5n)
+* five whole periods of rising amplitude, and never ramped off
+btone 0 iin i = 14n*min(time/0.5m, 1)*sin(2*pi*10k*time)
+cs iin 0 2p
+cl out 0 5p
+
+vd4 d4 0 {vdd}
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+
+* no settle after reset here: the deck starts from the benches' own operating point
+vreset_hold reset_hold 0 0
+cover over 0 5f
+xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
+
+.control
+* a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
+* so the stepping is retried with other step factors when vint is found off vref. vref itself
+* is checked against vdd/2 too, because a collapsed reference can leave vint beside it.
+set retries = 0
+save xdut.vint xdut.vref vdd over settle env
+op
+let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=3
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=6
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
+let vint_offset = abs(vint_err)
+* a collapsed reference is no operating point, whatever vint reads against it
+if abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let vint_offset = 1000
+end
+echo "vint_err_mv = $&vint_err"
+echo "vint_offset_mv = $&vint_offset"
+echo "op_retries = $retries"
+
+* the step at 1 ms, the host's settle pulse from over's rising edge
+tran 2u 6m 0 2u
+linearize vdd xdut.vint xdut.vref over settle
+let half = v(vdd)[0]/2
+set half = "$&half"
+meas tran over_rise when v(over)=$half rise=1
+meas tran settle_rise when v(settle)=$half rise=1
+meas tran settle_fall when v(settle)=$half fall=1
+let over_rise_us = (over_rise - 1m)*1e6
+let settle_start_us = (settle_rise - 1m)*1e6
+let settle_width_ms = (settle_fall - settle_rise)*1e3
+echo "over_rise_us = $&over_rise_us"
+echo "settle_start_us = $&settle_start_us"
+echo "settle_width_ms = $&settle_width_ms"
+
+* settled once vint stays within 50 mV of vref to the end of the run, which must itself end settled
+let error = abs(v(xdut.vint) - v(xdut.vref))
+let after = time gt 1m
+let outside = (error gt 0.05)*after
+let index = vector(length(time))
+let last = vecmax(outside*index)
+let settle_ms = (time[last] - 1m)*1e3
+if settle_ms lt 0
+  let settle_ms = 0
+end
+* a run that stops short or ends outside the window has not settled
+if time[length(time) - 1] lt 6m*0.999
+  let settle_ms = 1000
+end
+if outside[length(time) - 1] > 0
+  let settle_ms = 1000
+end
+* over must be low again once the hold-off has ended
+let late = time gt settle_fall + 1m
+let over_late_v = vecmax(v(over)*late)
+let error_end_mv = (v(xdut.vint)[length(time) - 1] - v(xdut.vref)[length(time) - 1])*1000
+let error_peak_mv = vecmax(error*after)*1000
+echo "settle_ms = $&settle_ms"
+echo "over_late_v = $&over_late_v"
+echo "error_end_mv = $&error_end_mv"
+echo "error_peak_mv = $&error_peak_mv"
+
+* vint - vref against time, for the datasheet
+let vint_error = v(xdut.vint) - v(xdut.vref)
+set wr_singlescale
+set wr_vecnames
+wrdata vint_error_tone_on.txt vint_error
+.endc
+.end
