@@ -74,6 +74,10 @@ echo "settle_width_ms = $&settle_width_ms"
 
 * settled once vint stays within 50 mV of vref to the end of the run, which must itself end settled
 let error = abs(v(xdut.vint) - v(xdut.vref))
+* a1 leaves its linear swing of 0.45 V, against which over's delay is read
+meas tran swing_exit when error=0.45 rise=1
+let over_after_swing_us = (over_rise - swing_exit)*1e6
+echo "over_after_swing_us = $&over_after_swing_us"
 let after = time gt 100u
 let outside = (error gt 0.05)*after
 let index = vector(length(time))
