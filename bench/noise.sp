@@ -7,6 +7,7 @@ cortia noise: input current noise at 10 kHz with 1 nA dc input
 .option gmin=1e-15
 
 vdd vdd 0 {vdd}
+vsettle settle 0 0
 iref vdd iref 10u
 
 iin 0 iin dc 1n ac 1
@@ -19,7 +20,7 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+xdut iin out d4 d3 d2 d1 d0 iref settle vdd 0 cortia_channel
 
 .control
 * a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,

@@ -1,5 +1,6 @@
 cortia stab: loop gains of A1, A2 and H's amplifier by double injection
 .include $ROOT/spice/bias.sp
+.include $ROOT/spice/references.sp
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/reset_loop.sp
 .include $ROOT/spice/differentiator.sp
@@ -9,6 +10,7 @@ cortia stab: loop gains of A1, A2 and H's amplifier by double injection
 .option gmin=1e-15
 
 vdd vdd 0 {vdd}
+vsettle settle 0 0
 iref vdd iref 10u
 iin 0 iin dc 0
 cs iin 0 2p
@@ -22,7 +24,8 @@ vd0 d0 0 0
 * the channel, built from its sub-blocks so that each loop can be opened at an amplifier's
 * output. every injection source is 0 V or 0 A, so the operating point is the channel's own.
 * ci, rd and cfd repeat the sizes of the integrator and differentiator cells.
-xbias iref vcmi vref vcm ib_int ib_diff ib_reset vdd 0 bias
+xbias iref tapi tapm ib_int ib_diff ib_reset vdd 0 bias
+xref tapi tapm settle vcmi vref vcm vdd 0 references
 
 * integrator
 xota iin vcmi int_out ib_int vdd 0 a1_ota
@@ -46,7 +49,7 @@ xret vh iin vref x ib_reset pt nt vdd 0 reset_return
 
 * differentiator
 xbank vint dsum d4 d3 d2 d1 d0 vdd 0 cd_bank
-xa2 dsum vcm diff_out ib_diff vdd 0 a2_opamp
+xa2 dsum vcm diff_out ib_diff settle vdd 0 a2_opamp
 vinj_diff diff_out out dc 0 ac 0
 iinj_diff 0 out dc 0 ac 0
 xrd dsum out 0 sky130_fd_pr__res_high_po w=1.41 l=107.2

@@ -7,6 +7,7 @@ cortia tran: whole channel in transient, 1 nA at 10 kHz on 2 nA dc
 .option gmin=1e-15
 
 vdd vdd 0 {vdd}
+vsettle settle 0 0
 iref vdd iref 10u
 
 * the tone's amplitude ramps up over two whole periods, because a sine that starts at
@@ -21,7 +22,7 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-xdut iin out d4 d3 d2 d1 d0 iref vdd 0 cortia_channel
+xdut iin out d4 d3 d2 d1 d0 iref settle vdd 0 cortia_channel
 
 .control
 save out xdut.vint xdut.vref vdd vdd#branch

@@ -1,10 +1,11 @@
 * cortia transimpedance channel
 
-.subckt cortia_channel iin out d4 d3 d2 d1 d0 iref vdd vss
-xbias iref vcmi vref vcm ib_int ib_diff ib_reset vdd vss bias
+.subckt cortia_channel iin out d4 d3 d2 d1 d0 iref settle vdd vss
+xbias iref tapi tapm ib_int ib_diff ib_reset vdd vss bias
+xref tapi tapm settle vcmi vref vcm vdd vss references
 xint iin vint vcmi ib_int vdd vss integrator
 xreset vint iin vref ib_reset vdd vss reset_loop
-xdiff vint out vcm d4 d3 d2 d1 d0 ib_diff vdd vss differentiator
+xdiff vint out vcm d4 d3 d2 d1 d0 ib_diff settle vdd vss differentiator
 
 * estimated wire loads between the cells
 cw1 vint vss 30f

@@ -1,10 +1,10 @@
 .include a2_opamp.sp
 .include cd_bank.sp
 
-.subckt differentiator vint out vcm d4 d3 d2 d1 d0 ibias vdd vss
+.subckt differentiator vint out vcm d4 d3 d2 d1 d0 ibias settle vdd vss
 
 xbank vint sum d4 d3 d2 d1 d0 vdd vss cd_bank
-xamp sum vcm out ibias vdd vss a2_opamp
+xamp sum vcm out ibias settle vdd vss a2_opamp
 
 * rd 25 kohm, not lower because its noise dominates the channel
 xrd sum out vss sky130_fd_pr__res_high_po w=1.41 l=107.2

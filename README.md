@@ -24,8 +24,9 @@ The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts th
 |---|---|---|
 | integrator | A1, a folded-cascode OTA with a pfet_01v8_lvt input pair, and Ci of cap_mim_m3_1 | spice/integrator.sp, spice/a1_ota.sp |
 | reset_loop | H(s) around a Miller-compensated two-stage amplifier, the biased pseudo-resistors, the averager that feeds R1 with vint's mean through R1's clamp, the back-to-back transdiodes and the 24:1 reducer | spice/reset_loop.sp, spice/h_amp.sp, spice/h_net.sp, spice/averager.sp, spice/reset_return.sp, spice/reset_bias.sp |
-| differentiator | A2, a two-stage Miller op-amp with a pfet_01v8_lvt pair, Rd of res_high_po, Cfd, and Cd as 15 pF plus a 5-bit bank with transmission gates | spice/differentiator.sp, spice/a2_opamp.sp, spice/cd_bank.sp |
-| bias | mirrors of the 10 uA reference current and the filtered references vcmi, vref and vcm | spice/bias.sp |
+| differentiator | A2, a two-stage Miller op-amp with a pfet_01v8_lvt pair and a settle bypass of its tail bias filter, Rd of res_high_po, Cfd, and Cd as 15 pF plus a 5-bit bank with transmission gates | spice/differentiator.sp, spice/a2_opamp.sp, spice/cd_bank.sp |
+| bias | mirrors of the 10 uA reference current and the divider taps, shared by the array's channels | spice/bias.sp |
+| references | each channel's own filters of vcmi, vref and vcm from the divider taps, with their settle bypass | spice/references.sp |
 | cortia_channel | the level above the four cells, included by the testbenches | spice/cortia_channel.sp |
 | cortia_trim | the serial trim interface that holds the Cd codes of four channels, synthesisable SystemVerilog routed on sky130hd by the stock OpenROAD flow (Trim interface) | logic/cortia_trim.sv |
 
@@ -39,6 +40,7 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
 | out | output | DC at vcm, about vdd/2 | voltage output, load 5 pF |
 | d4 .. d0 | input | vss or vdd | Cd code, d4 the MSB, 15 pF at code 0 to 24.92 pF at code 31 |
 | iref | input | about 0.7 V | 10 uA reference current sunk by the bias cell |
+| settle | input | vss or vdd | asserted, bypasses the filters of vcmi, vref, vcm and A2's tail bias |
 | vdd, vss | supply | 1.7 to 1.9 V | one supply and ground |
 
 ## Results
