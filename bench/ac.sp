@@ -7,6 +7,7 @@ cortia ac: transimpedance against frequency at the nominal code
 .option gmin=1e-15
 
 vdd vdd 0 {vdd}
+vsettle settle 0 0
 iref vdd iref 10u
 
 * source: dc current beside its 2 pF
@@ -21,7 +22,6 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-vsettle settle 0 0
 cover over 0 5f
 xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 

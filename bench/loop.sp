@@ -6,6 +6,7 @@ cortia loop: loop gain of the dc reset loop at 0, +5 and -5 nA
 .option gmin=1e-15
 
 vdd vdd 0 {vdd}
+vsettle settle 0 0
 iref vdd iref 10u
 
 * dc input in units of 5 nA, set by alterparam below
@@ -22,10 +23,11 @@ vd0 d0 0 0
 * cortia_channel with the reset loop opened between the reset_loop cell's output and the
 * integrator's input, so that both drawn cells and the recovery path are inside the loop.
 * the injection sources are 0 V and 0 A, so the operating point is the channel's own.
-xbias iref vcmi vref vcm ib_int ib_diff ib_reset vdd 0 bias
+xbias iref tapi tapm ib_int ib_diff ib_reset vdd 0 bias
+xref tapi tapm settle vcmi vref vcm vdd 0 references
 xint iin vint vcmi ib_int int_over vdd 0 integrator
 xreset vint ret vref ib_reset vdd 0 reset_loop
-xdiff vint out vcm d4 d3 d2 d1 d0 ib_diff vdd 0 differentiator
+xdiff vint out vcm d4 d3 d2 d1 d0 ib_diff settle vdd 0 differentiator
 vinj_r ret iin dc 0 ac 0
 iinj_r 0 iin dc 0 ac 0
 

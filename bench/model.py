@@ -123,8 +123,9 @@ write {path} all
 
 # decks
 
-REFERENCES = """* the bias cell sets the reference levels, buffered
-xbias iref vcmi_b vref_b vcm_b ib_int ib_diff ib_reset vdd 0 bias
+REFERENCES = """* the bias and references cells set the reference levels, buffered, with settle low
+xbias iref tapi tapm ib_int ib_diff ib_reset vdd 0 bias
+xref tapi tapm 0 vcmi_b vref_b vcm_b vdd 0 references
 eref_cmi ref_vcmi 0 vcmi_b 0 1
 eref_mid ref_mid 0 vref_b 0 1
 eref_cm ref_vcm 0 vcm_b 0 1
@@ -230,7 +231,7 @@ ra1b_set a1b_iin a1_set 1e9
 ca1b_load a1b_vint 0 {spice_number(A1_LOADS_F[1])}
 
 * A2's gain into the channel's load and Rd || Cfd, inn at ac ground and held by feedback from out
-xa2g a2g_inn a2g_inp a2g_out a2g_ib vdd 0 a2_opamp
+xa2g a2g_inn a2g_inp a2g_out a2g_ib 0 vdd 0 a2_opamp
 va2g a2g_inp ref_vcm dc 0 ac 1
 ca2g_ground a2g_inn 0 1
 ra2g_feedback a2g_out a2g_inn 1e9
@@ -239,7 +240,7 @@ va2g_sum a2g_sum ref_vcm dc 0
 {replica(elements, "a2g", feedback_nets)}
 
 * A2's input capacitance, out held
-xa2c a2c_inn ref_vcm a2c_out a2c_ib vdd 0 a2_opamp
+xa2c a2c_inn ref_vcm a2c_out a2c_ib 0 vdd 0 a2_opamp
 va2c_in a2c_inn ref_vcm dc 0 ac 1
 va2c_out a2c_out ref_vcm dc 0
 
@@ -275,7 +276,7 @@ ra1n_set a1n_iin a1_set 1e12
 .nodeset v(a1n_vint)={{vdd/2}} v(a1n_iin)={{vdd/2-0.4}}
 
 * the differentiator at the noise code, vint from an ideal source, vcm and its bias from the bias cell
-xdd dd_vint dd_out vcm_b {code_pins(NOISE_CODE)} ib_diff vdd 0 differentiator
+xdd dd_vint dd_out vcm_b {code_pins(NOISE_CODE)} ib_diff 0 vdd 0 differentiator
 vdd_in dd_vint ref_mid dc 0 ac 1
 cdd_load dd_out 0 {spice_number(load)}
 

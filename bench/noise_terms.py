@@ -11,7 +11,7 @@ GROUPS = (
     ("a1", ("xdut.xint.",)),
     ("a2", ("xdut.xdiff.xamp.",)),
     ("reset", ("xdut.xreset.",)),
-    ("references", ("xdut.xbias.",)),
+    ("references", ("xdut.xbias.", "xdut.xref.")),
 )
 # a device's own generators, which its total already holds
 SUFFIXES = ("id", "1overf", "igs", "igd", "igb", "rd", "rs", "rg", "rbpd", "rbps", "rbpb", "rbsb", "rbdb")

@@ -16,7 +16,7 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-xdut vint out vcm d4 d3 d2 d1 d0 ibias vdd 0 differentiator
+xdut vint out vcm d4 d3 d2 d1 d0 ibias 0 vdd 0 differentiator
 cload out 0 5p
 
 * replicas that give the ideal gain at this corner

@@ -11,12 +11,12 @@ ibias2 vbs ibias2 10u
 vsrc src 0 {vdd/2} ac 1
 rsrc src vint 2k
 vd4 d4 0 {vdd}
-xdut vint out vcm d4 0 0 0 0 ibias1 vdd 0 differentiator
+xdut vint out vcm d4 0 0 0 0 ibias1 0 vdd 0 differentiator
 cload out 0 5p
 
 * a2 alone as a follower, so its input-referred noise is e2
 vfol fin 0 {vdd/2} ac 1
-xfol fout fin fout ibias2 vdd 0 a2_opamp
+xfol fout fin fout ibias2 0 vdd 0 a2_opamp
 cfol fout 0 5p
 
 .control

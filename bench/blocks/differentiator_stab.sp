@@ -18,7 +18,7 @@ vd0 d0 0 0
 
 * differentiator opened at the op-amp output
 xbank vint sum d4 d3 d2 d1 d0 vdd 0 cd_bank
-xamp sum vcm a ibias vdd 0 a2_opamp
+xamp sum vcm a ibias 0 vdd 0 a2_opamp
 xrd sum b 0 sky130_fd_pr__res_high_po w=1.41 l=107.2
 xcfd sum b sky130_fd_pr__cap_mim_m3_1 w=41.38 l=41.38
 cws sum 0 20f
