@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-CELLS := integrator reset_loop
+CELLS := overload integrator reset_loop
 
 .PHONY: typical test signoff pending clean layout picture yield
 
@@ -43,6 +43,8 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -5 build/layout/$*.log; exit 1; }
+
+build/layout/integrator.gds: build/layout/overload.gds
 
 picture: layout
 	@for cell in $(CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done

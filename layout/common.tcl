@@ -157,8 +157,11 @@ proc row {ybottom devices tracks gates {gap 1.0}} {
             }
             via1 $sx $y($net)
         }
-        rect metal1 [expr {[lindex $stripes 0]+0.165}] [dict get $geometry padbottom] \
-            [expr {[lindex $stripes end]-0.165}] [expr {$g($gate)+0.2}]
+        # a strap between the outer stripes is too narrow on a short gate, so it
+        # is made as wide as the gate contact's own metal1 pad
+        set strap_left [expr {min([lindex $stripes 0]+0.165, ([lindex $stripes 0]+[lindex $stripes end])/2.0-0.145)}]
+        set strap_right [expr {max([lindex $stripes end]-0.165, ([lindex $stripes 0]+[lindex $stripes end])/2.0+0.145)}]
+        rect metal1 $strap_left [dict get $geometry padbottom] $strap_right [expr {$g($gate)+0.2}]
         foreach left [lrange $stripes 0 end-1] right [lrange $stripes 1 end] {
             via1 [expr {($left+$right)/2.0}] $g($gate)
         }
@@ -230,6 +233,24 @@ proc generate {name x y generator args} {
     select cell $name
     move to [grid $x] [grid $y]
     select clear
+}
+
+# a subcell drawn by its own script, its origin at x y. Returns its port
+# labels, net and rectangle in um, read from its saved view.
+proc subcell {cell name x y} {
+    addpath ../$cell
+    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    identify $name
+    select clear
+    set pins [dict create]
+    set in [open ../$cell/$cell.mag]
+    foreach line [split [read $in] \n] {
+        if {[lindex $line 0] ne "rlabel"} continue
+        lassign $line kind layer x1 y1 x2 y2 position net
+        dict set pins $net [list [expr {$x+$x1/200.0}] [expr {$y+$y1/200.0}] [expr {$x+$x2/200.0}] [expr {$y+$y2/200.0}]]
+    }
+    close $in
+    return $pins
 }
 
 # trunks, with a via2 on every track that ends on one

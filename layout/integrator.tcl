@@ -3,7 +3,7 @@ source layout/common.tcl
 begin $cell
 
 # one vertical metal3 trunk per net in the channel on the left
-channel {vss ibias fold1 fold2 pbias pcas ncas mirror vint tail iin vcmi vdd}
+channel {vss ibias fold1 fold2 pbias pcas ncas mirror vint tail iin vcmi vdd over}
 
 # fold sinks, four rows of two halves in alternating order.
 # a tap strip runs between rows, so that no diffusion lies 15 um from a tap.
@@ -29,7 +29,7 @@ lassign [row $y {
     {xmn_pcas nfet_01v8 16 8 1 pcas vss ibias}
     {xmn_casc1 nfet_01v8_lvt 10 0.5 8 mirror fold1 ncas}
     {xmn_casc2 nfet_01v8_lvt 10 0.5 8 vint fold2 ncas}
-    {xmn_ncas nfet_01v8_lvt 1 1.5 1 ncas vss ncas}
+    {xmn_ncas nfet_01v8_lvt 1 2.2 1 ncas vss ncas}
 } {vss ibias pbias pcas ncas mirror fold1 vint fold2} {ibias ncas}] top tracks
 via1 [expr {$ring_x+0.3}] [dict get $tracks vss]
 set nmos_top [expr {$top + 1.0}]
@@ -91,21 +91,60 @@ set vdd_right 168.0
 ring n $ring_x $vdd_ring $vdd_right [expr {$vdd_top + 0.6}]
 rect nwell [expr {$ring_x-0.4}] $vdd_well [expr {$vdd_right+0.4}] [expr {$vdd_top+1.0}]
 
-# ci beside the pair, top plate on vint. Both plates come out on metal4 and
-# reach their trunks over the pair.
+# ci beside the pair, top plate on iin, so that the bottom plate's
+# parasitic to the substrate loads vint. Both plates come out on metal4:
+# the top plate reaches the iin trunk from the left edge, the bottom plate
+# the vint trunk from its strip on the right over the capacitor.
 set cap_x 96.0
 set cap_y [expr {$pair_ring + 10.0}]
 box values [grid $cap_x] [grid $cap_y] [grid $cap_x] [grid $cap_y]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xci w 15.65 l 15.65 ccov +20
 set plate_y [expr {$cap_y + 8.025}]
-rect metal4 [expr {$trunk_x(vint)-0.5}] [expr {$plate_y-0.5}] [expr {$cap_x+1.0}] [expr {$plate_y+0.5}]
-lappend ends(vint) $plate_y
+rect metal4 [expr {$trunk_x(iin)-0.5}] [expr {$plate_y-0.5}] [expr {$cap_x+1.0}] [expr {$plate_y+0.5}]
+lappend ends(iin) $plate_y
 set bottom_y [expr {$cap_y + 18.0}]
 rect metal4 [expr {$cap_x+17.01}] [expr {$cap_y+15.5}] [expr {$cap_x+17.49}] [expr {$bottom_y+0.5}]
-rect metal4 [expr {$trunk_x(iin)-0.5}] [expr {$bottom_y-0.5}] [expr {$cap_x+17.49}] [expr {$bottom_y+0.5}]
-lappend ends(iin) $bottom_y
-foreach net {vint iin} yy [list $plate_y $bottom_y] {via3 $trunk_x($net) $yy}
+rect metal4 [expr {$trunk_x(vint)-0.5}] [expr {$bottom_y-0.5}] [expr {$cap_x+17.49}] [expr {$bottom_y+0.5}]
+lappend ends(vint) $bottom_y
+foreach net {iin vint} yy [list $plate_y $bottom_y] {via3 $trunk_x($net) $yy}
+
+# overload comparator right of ci, its sense pair at the bottom
+set over_x [expr {$cap_x + 20.0}]
+set over_y [expr {$nmos_top + 1.0}]
+set pins [subcell overload xover $over_x $over_y]
+select cell xover
+set over_top [expr {[lindex [box values] 3]/200.0}]
+select clear
+
+# iin drops from the top plate's wire beside ci, runs under ci and rises to
+# the sense pair's gate track. It crosses only the sense pair's own tracks.
+lassign [dict get $pins iin] x1 y1 x2 y2
+set sense_x [expr {($x1+$x2)/2.0}]
+set sense_y [expr {$y1 + 0.5}]
+set drop_x [expr {$cap_x - 1.0}]
+set under_y [expr {$over_y + 1.0}]
+rect metal4 [expr {$drop_x-0.3}] $under_y [expr {$drop_x+0.3}] [expr {$plate_y+0.5}]
+rect metal4 [expr {$drop_x-0.3}] [expr {$under_y-0.3}] [expr {$sense_x+0.3}] [expr {$under_y+0.3}]
+rect metal4 [expr {$sense_x-0.3}] [expr {$under_y-0.3}] [expr {$sense_x+0.3}] [expr {$sense_y+0.3}]
+via3 $sense_x $sense_y
+
+# the other ports leave the comparator's upper edge and reach their trunks
+# on metal4 between the pair and the pmos row. The wires step up in the
+# order that the trunks have in both channels, so that none of them crosses
+# the trunk of another port, and over is the highest, farthest from the
+# pair's iin tracks.
+set y [expr {$pair_top - 0.5}]
+foreach net {vcmi ibias vss vdd over} {
+    lassign [dict get $pins $net] x1 y1 x2 y2
+    set x [expr {($x1+$x2)/2.0}]
+    rect metal3 [expr {$x-0.3}] [expr {$over_top-0.5}] [expr {$x+0.3}] [expr {$y+0.5}]
+    rect metal4 [expr {$trunk_x($net)-0.5}] [expr {$y-0.3}] [expr {$x+0.5}] [expr {$y+0.3}]
+    via3 $x $y
+    via3 $trunk_x($net) $y
+    lappend ends($net) $y
+    set y [expr {$y + 1.2}]
+}
 
 trunks
-ports {iin vint vcmi ibias vdd vss}
+ports {iin vint vcmi ibias over vdd vss}
 finish $cell
