@@ -260,12 +260,12 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
      - 227.8 um
      - 37,348 um²
 
-The areas are those of ``signoff run signoff/core.toml`` on commit 2ed2c60 (``make signoff``). The differentiator and the bias cell are not drawn yet.
+The areas are those of ``signoff run signoff/core.toml`` on commit 2ed2c60 (``make signoff``). The integrator's is the same on commit b911879, which placed the overload comparator right of Ci. The differentiator and the bias cell are not drawn yet.
 
 .. figure:: integrator_layout.png
    :width: 100%
 
-   The drawn integrator (layout, not extracted), rendered by ``make picture`` from the layout of commit 2ed2c60. The fold sinks are at the bottom, the input pair above them with Ci to its right, and the PMOS row at the top.
+   The drawn integrator (layout, not extracted), rendered by ``make picture`` from the layout of commit b911879. The fold sinks are at the bottom, the input pair above them with Ci and then the overload comparator to its right, and the PMOS row at the top.
 
 .. figure:: reset_loop_layout.png
    :width: 100%
