@@ -60,7 +60,7 @@ blocks: layout
 crossings: $(VENV)/done layout
 	signoff run crossings/crossings.toml -v
 
-# the channel's return without the host, 30 s after a +5 nA step at tt, ss and ff, run once and recorded, not in CI
+# the channel's return without the host, over 200 s after a +5 nA step at tt, ss and ff, run once and recorded, not in CI
 .PHONY: hostless
 hostless: $(VENV)/done layout
 	signoff run hostless/hostless.toml -v

@@ -5,6 +5,7 @@ vhost_zero host_zero 0 0
 * armed once over has been low outside a pulse, so an over still high at the end of the hold-off
 * starts nothing until it falls and rises again
 chost_armed host_armed 0 1n
+rhost_armed host_armed 0 1g
 bhost_armed 0 host_armed i = v(host_busy) > 0.5 ? -1m*v(host_armed) : (v(over) < {vdd/2} ? 1m*(1 - v(host_armed)) : 0)
 bhost_edge host_edge 0 v = v(over)/{vdd}*v(host_armed)
 
@@ -28,4 +29,5 @@ rhost_settle host_settle settle 1k
 
 * excitation envelope, off in 10 us, back on over 0.1 ms
 chost_env env 0 1n
+rhost_env env 0 1g
 bhost_env 0 env i = v(host_busy) > 0.5 ? -100u*v(env) : 10u*(1 - v(env))

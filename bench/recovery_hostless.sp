@@ -1,4 +1,4 @@
-cortia recovery_hostless: dc input stepped from 0 to +5 nA with settle never raised, return of vint over 30 s
+cortia recovery_hostless: dc input stepped from 0 to +5 nA with settle never raised, return of vint over 200 s
 .include $ROOT/spice/cortia_channel.sp
 .include $ROOT/bench/channel_nodeset.sp
 
@@ -54,8 +54,8 @@ echo "vint_err_mv = $&vint_err"
 echo "vint_offset_mv = $&vint_offset"
 echo "op_retries = $retries"
 
-* the step at 1 ms, then 30 s with no host
-tran 10u 30 0 2m
+* the step at 1 ms, then 200 s with no host
+tran 10u 200 0 20m
 let error = abs(v(xdut.vint) - v(xdut.vref))
 let after = time gt 1m
 let outside = (error gt 0.05)*after

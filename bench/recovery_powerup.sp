@@ -31,7 +31,7 @@ xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 * so the stepping is retried with other step factors when vint is found off vref. vref itself
 * is checked against vdd/2 too, because a collapsed reference can leave vint beside it.
 set retries = 0
-save xdut.vint xdut.vref xdut.vcm xdut.vcmi vdd over settle env @m.xdut.xdiff.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
+save xdut.vint xdut.vref xdut.vcm xdut.vcmi vdd over settle env @m.xdut.xdiff.xamp.xmt1.msky130_fd_pr__pfet_01v8[id]
 op
 let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
 if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
@@ -62,7 +62,8 @@ let op_vint = v(xdut.vint) - v(xdut.vref)
 let op_vref = v(xdut.vref)
 let op_vcm = v(xdut.vcm)
 let op_vcmi = v(xdut.vcmi)
-let op_tail = @m.xdut.xdiff.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
+* a2's tail current, as the current of one of its seven equal units
+let op_tail = @m.xdut.xdiff.xamp.xmt1.msky130_fd_pr__pfet_01v8[id]
 set op_vint = "$&op_vint"
 set op_vref = "$&op_vref"
 set op_vcm = "$&op_vcm"
@@ -75,7 +76,7 @@ let end_vint = v(xdut.vint)[length(time) - 1] - v(xdut.vref)[length(time) - 1]
 let end_vref = v(xdut.vref)[length(time) - 1]
 let end_vcm = v(xdut.vcm)[length(time) - 1]
 let end_vcmi = v(xdut.vcmi)[length(time) - 1]
-let tail = @m.xdut.xdiff.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
+let tail = @m.xdut.xdiff.xamp.xmt1.msky130_fd_pr__pfet_01v8[id]
 let end_tail = tail[length(time) - 1]
 let shift_vint_mv = (end_vint - $op_vint)*1000
 let shift_vref_mv = (end_vref - $op_vref)*1000
