@@ -10,10 +10,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import tomllib
+
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["cortia_channel", "bias", "integrator", "reset_loop", "differentiator"]
+# the leaf cells that the sign-off configuration lists, under the level that includes them
+LEAVES = [cell["name"] for cell in tomllib.loads((ROOT / "signoff" / "cortia.toml").read_text())["cell"]]
+CELLS = ["cortia_channel", *LEAVES]
 CORNERS = {"tt": 1.8, "ss": 1.7, "ff": 1.9}
 
 
