@@ -6,7 +6,7 @@ xmb1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.
 xmb3 pout ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail diode, one unit of the tail
-xmb2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmb2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * output stage diode, its own because the output device is short. it is not filtered,
 * because the output stage's noise is divided by the first stage's gain.
@@ -17,26 +17,30 @@ xmb4 pout pout vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 * high-impedance vcm reference and reaches out one to one. the bias is filtered below 1 kHz for that.
 xmf1 pmid pmid pbias pbias sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmf2 pmid pmid pquiet pquiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pquiet must follow vdd, or the tail current moves with the supply. the mos capacitor is lvt
+* because its gate sits only one tail vsg below vdd
 xcf pquiet vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcfm vdd pquiet vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * settle bypass of the bias filter, source and n-well on pbias so that nothing leaks onto pquiet when off
 xsinvp settle_n settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinvn settle_n settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsf pquiet settle_n pbias pbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, seven units of the diode, long for their own flicker noise
-xmt1 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmt2 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmt3 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmt4 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmt5 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmt6 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmt7 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* tail, seven units of the diode, long for their own flicker noise. narrow units
+* keep down the gate-drain capacitance that pulls pquiet off vdd
+xmt1 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmt2 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmt3 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmt4 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmt5 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmt6 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmt7 tail pquiet vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* input pair, lvt so the tail keeps 0.23 V at vcm = 0.85 V in ss at 0 C
-* 1280 um2 each for flicker, and wide enough for weak inversion and gm1 of 0.52 mS
-xm1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
-xm2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
+* input pair, lvt and short so the tail keeps 0.32 V at vcm = 0.85 V in ss at 0 C and stays
+* out of triode. 1280 um2 each for flicker, deep in weak inversion for gm1 of 0.61 mS
+xm1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1280 l=1 nf=16 ad=185.6 as=208.8 pd=1284.64 ps=1445.22
+xm2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1280 l=1 nf=16 ad=185.6 as=208.8 pd=1284.64 ps=1445.22
 
 * mirror load
 * its noise reaches the input through gm3/gm1, so it is large (448 um2). it is lvt and only

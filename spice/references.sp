@@ -11,7 +11,10 @@ xinvn settle_n settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 * so the references need the settle bypass after power-up. svt pairs fall under gmin at ss and 0 C.
 xfi1 fmi fmi tapi tapi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfi2 fmi fmi vcmi vcmi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a1's tail couples into vcmi through its input device, and iin follows vcmi into the source capacitance.
+* the pfet beside the mim is held in accumulation, since 0.5 V is near an nfet's threshold at ss
 xci vcmi vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcim vss vcmi vss vss sky130_fd_pr__pfet_01v8 w=5 l=8 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 xfr1 fmr fmr tapm tapm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfr2 fmr fmr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -22,8 +25,10 @@ xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * own noise was 27 nV/rtHz through the 2.45 pF
 xfc1 fmc fmc tapm tapm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfc2 fmc fmc vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2.45 pF, because the tail noise of a2 couples into vcm through its 3 pF input device
+* a2's tail noise and supply ripple couple into vcm through its input device. the nfet in
+* inversion beside the mim is denser than the mim
 xcc vcm vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xccm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * settle bypass
 * each switch has its source and n-well on the tap, so that when off its channel and both

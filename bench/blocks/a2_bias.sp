@@ -23,6 +23,7 @@ iprobe 0 xamp.pquiet dc 0 ac 0
 xbmf1 bpmid bpmid xamp.pbias xamp.pbias sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbmf2 bpmid bpmid bare_pquiet bare_pquiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbcf bare_pquiet vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xbcfm vdd bare_pquiet vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * copy of the switch, off, with its pquiet side held at pbias and then 1 mV either side of it
 xls lk vdd xamp.pbias xamp.pbias sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -23,12 +23,14 @@ xref tapi tapm settle vcmi vref vcm vdd 0 references
 xbfi1 bfmi bfmi tapi tapi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbfi2 bfmi bfmi bare_cmi bare_cmi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbci bare_cmi 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xbcim 0 bare_cmi 0 0 sky130_fd_pr__pfet_01v8 w=5 l=8 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbfr1 bfmr bfmr tapm tapm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbfr2 bfmr bfmr bare_ref bare_ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbcr bare_ref 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xbfc1 bfmc bfmc tapm tapm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbfc2 bfmc bfmc bare_cm bare_cm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbcc bare_cm 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xbccm 0 bare_cm 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .nodeset v(vcmi)={vdd*0.278} v(bare_cmi)={vdd*0.278} v(vref)={vdd/2} v(bare_ref)={vdd/2} v(vcm)={vdd/2} v(bare_cm)={vdd/2}
 
