@@ -67,3 +67,5 @@ The pair at l=1 runs deeper in weak inversion, so its vsg falls by about 0.1 V a
 After step 8, vcm moves 0.66 to 1.51 mV/V and vcmi 1.75 to 2.21 mV/V, the largest of each at ss and 0 C and at ff and 70 C. vcm is then still worth about 1.4 nA/V at ss and 0 C on its own, and the margin to the row there is 0.6 nA/V.
 
 The MIMs are unchanged (2,075 um2 in the references and 625 um2 in A2). The MOS capacitors add 3,360 um2 of gate. About 2,475 um2 of it can lie under the MIM plates, and the rest (about 900 um2 of gate) needs area of its own unless the MIMs grow to cover it.
+
+The other rows were rerun on the schematic at tt, ss and ff with the noise, stab, ac and tran benches. Input noise fell at every corner, from 42.7 / 45.5, 40.0 / 42.3 and 46.8 / 54.2 fA/rtHz to 39.6 / 41.3, 38.2 / 39.7 and 41.7 / 43.9 fA/rtHz (tt, ss and ff at 0 / 70 C). pm_differentiator fell from 91.8 to 85.5 deg at tt and from 100.7 to 76.2 deg at ss, and reads 93.0 deg at ff. Bandwidth is 1.69 MHz at tt, 1.40 MHz at ss and 2.05 MHz at ff, and supply current is 1.27 mA at tt. The settle bypass time constants are 1.5 to 2.0 us on vcm, 0.9 to 1.5 us on vcmi (bias_ref bench) and 0.3 to 7.1 us on pquiet (a2_bias bench).
