@@ -1,6 +1,6 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BENCHES := ac dcin noise stab loop tran trim idle recovery_powerup recovery_pos recovery_neg recovery_zero recovery_supply
+BENCHES := ac dcin noise stab loop tran trim idle psr recovery_powerup recovery_pos recovery_neg recovery_zero recovery_supply
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
@@ -49,7 +49,7 @@ build/layout/integrator.gds: build/layout/overload.gds
 picture: layout
 	@for cell in $(CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_ac differentiator_stab differentiator_noise differentiator_tg reset_op reset_loop_pm reset_hamp_pm reset_noise bias_ref
+BLOCK_BENCHES := integrator_ac integrator_stab integrator_noise differentiator_ac differentiator_stab differentiator_noise differentiator_tg reset_op reset_loop_pm reset_hamp_pm reset_noise bias_ref a2_bias overload
 
 .PHONY: blocks
 blocks: layout
