@@ -26,7 +26,7 @@ vd0 d0 0 0
 xbias iref tapi tapm ib_int ib_diff ib_reset vdd 0 bias
 xref tapi tapm settle vcmi vref vcm vdd 0 references
 xint iin vint vcmi ib_int int_over vdd 0 integrator
-xreset vint ret vref ib_reset vdd 0 reset_loop
+xreset vint ret vref tapm ib_reset settle vdd 0 reset_loop
 xdiff vint out vcm d4 d3 d2 d1 d0 ib_diff settle vdd 0 differentiator
 vinj_r ret iin dc 0 ac 0
 iinj_r 0 iin dc 0 ac 0

@@ -318,6 +318,8 @@ vd3 d3 0 {code_level[1]}
 vd2 d2 0 {code_level[2]}
 vd1 d1 0 {code_level[3]}
 vd0 d0 0 {code_level[4]}
+vsettle settle 0 0
+cover over 0 5f
 """
 
 
@@ -381,8 +383,6 @@ echo "zt_code_{code}_imag = $&zt_imag"
 
 .param idc=0
 {stimulus([0, 0, 0, 0, 0])}
-vsettle settle 0 0
-cover over 0 5f
 xdut iin out d4 d3 d2 d1 d0 iref settle over vdd 0 cortia_channel
 
 .control

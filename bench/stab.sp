@@ -15,11 +15,13 @@ iref vdd iref 10u
 iin 0 iin dc 0
 cs iin 0 2p
 cl out 0 5p
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
+* cd code all zeros or all ones, set by alterparam below
+.param code_high=0
+vd4 d4 0 {code_high*vdd}
+vd3 d3 0 {code_high*vdd}
+vd2 d2 0 {code_high*vdd}
+vd1 d1 0 {code_high*vdd}
+vd0 d0 0 {code_high*vdd}
 
 * the channel, built from its sub-blocks so that each loop can be opened at an amplifier's
 * output. every injection source is 0 V or 0 A, so the operating point is the channel's own.
@@ -37,7 +39,7 @@ cw_vint vint 0 10f
 
 * reset loop
 xrbias ib_reset x vgr ih pt nt vdd 0 reset_bias
-xhamp hsum vref vh ih vdd 0 h_amp
+xhamp hsum vref ho ih vdd 0 h_amp
 vinj_h vh hfb dc 0 ac 0
 iinj_h 0 hfb dc 0 ac 0
 xhnet vint vavg hsum hfb vgr x clamp 0 h_net
@@ -46,6 +48,11 @@ xclamp_source clamp pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 p
 xclamp_replica clamp clamp x 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclamp_return x nt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xret vh iin vref x ib_reset pt nt vdd 0 reset_return
+
+* settle devices, settle low, so that h's output reaches c2 through its switch
+xsettle settle nt f_on f_off b_on b_off d_en d_off vdd 0 settle_control
+xswitch ho vh hsum x f_on f_off b_on b_off vdd 0 settle_switch
+xdriver vint vh tapm ib_reset nt d_en d_off vdd 0 settle_driver
 
 * differentiator
 xbank vint dsum d4 d3 d2 d1 d0 vdd 0 cd_bank
@@ -158,11 +165,25 @@ set pm_diff0 = "$&pm_diff0"
 set fc_diff0 = "$&fc_diff0"
 
 * a2 loop at code 31
-alter vd4 dc = $supply
-alter vd3 dc = $supply
-alter vd2 dc = $supply
-alter vd1 dc = $supply
-alter vd0 dc = $supply
+* the new code is a new operating point, solved from the nodesets and checked as the first
+alterparam code_high = 1
+reset
+op
+let vint_err31 = (v(vint) - v(vref))*1000
+if abs(vint_err31) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  option gminfactor=3
+  op
+  let vint_err31 = (v(vint) - v(vref))*1000
+end
+if abs(vint_err31) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  option gminfactor=6
+  op
+  let vint_err31 = (v(vint) - v(vref))*1000
+end
+if abs(vint_err31) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  option gminfactor=2
+  op
+end
 alter @vinj_diff[acmag] = 1
 ac dec 20 10 1g
 let tv = -v(diff_out)/v(out)

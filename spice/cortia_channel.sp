@@ -4,7 +4,7 @@
 xbias iref tapi tapm ib_int ib_diff ib_reset vdd vss bias
 xref tapi tapm settle vcmi vref vcm vdd vss references
 xint iin vint vcmi ib_int over vdd vss integrator
-xreset vint iin vref ib_reset vdd vss reset_loop
+xreset vint iin vref tapm ib_reset settle vdd vss reset_loop
 xdiff vint out vcm d4 d3 d2 d1 d0 ib_diff settle vdd vss differentiator
 
 * estimated wire loads between the cells

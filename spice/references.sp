@@ -18,8 +18,10 @@ xcim vss vcmi vss vss sky130_fd_pr__pfet_01v8 w=5 l=8 m=20 ad=1.45 as=1.45 pd=10
 
 xfr1 fmr fmr tapm tapm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfr2 fmr fmr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vref only drives small gates in the reset loop
+* vref only drives small gates in the reset loop. the nfet in inversion holds the charge that
+* its bypass switch puts on it at release to a fraction of a millivolt
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcrm vss vref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vcm reaches out one to one, so its pair is four times longer: at ff and 70 C the l=4 pair's
 * own noise was 27 nV/rtHz through the 2.45 pF

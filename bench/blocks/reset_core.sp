@@ -21,7 +21,8 @@ ci vint iin 0.5p
 cs iin 0 2p
 
 vret iin iret 0
-xdut vint iret vref ibias vdd 0 reset_loop
+vsettle settle 0 0
+xdut vint iret vref vref ibias settle vdd 0 reset_loop
 
 .nodeset v(vint)={vdd/2} v(iin)=0.5 v(a1p)=0 v(a1g)=0
 .nodeset v(xdut.vh)={vdd/2} v(xdut.x)={vdd/2} v(xdut.sum)={vdd/2} v(xdut.xamp.d2)=0.6

@@ -21,7 +21,8 @@ ci vint iin 0.5p
 cs iin 0 2p
 idc 0 iin dc 1n ac 1
 
-xdut vint iin vref ibias vdd 0 reset_loop
+vsettle settle 0 0
+xdut vint iin vref vref ibias settle vdd 0 reset_loop
 
 * start near the expected solution, because the loop holds two integrators behind TOhm nodes
 .nodeset v(vint)={vdd/2} v(iin)=0.5 v(a1p)=0 v(a1g)=0
