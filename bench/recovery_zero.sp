@@ -78,31 +78,35 @@ echo "settle_start_us = $&settle_start_us"
 echo "settle_width_ms = $&settle_width_ms"
 
 * settled once vint stays within 50 mV of vref to the end of the run, which must itself end settled
+* the settling is read before the tone starts at 4.1 ms, because the tone itself swings vint by
+* 32 mV, and the end error is vint's mean over the tone's measuring window below
 let error = abs(v(xdut.vint) - v(xdut.vref))
 * a1 leaves its linear swing of 0.45 V, against which over's delay is read
 meas tran swing_exit when error=0.45 rise=1
 let over_after_swing_us = (over_rise - swing_exit)*1e6
 echo "over_after_swing_us = $&over_after_swing_us"
 let after = time gt 100u
-let outside = (error gt 0.05)*after
+let before_tone = time lt 4.1m
+let outside = (error gt 0.05)*after*before_tone
 let index = vector(length(time))
 let last = vecmax(outside*index)
+let edge = vecmax(before_tone*index)
 let settle_ms = (time[last] - 100u)*1e3
 if settle_ms lt 0
   let settle_ms = 0
 end
-* a run that stops short or ends outside the window has not settled
+* a run that stops short or is outside the window when the tone starts has not settled
 if time[length(time) - 1] lt 6.1m*0.999
   let settle_ms = 1000
 end
-if outside[length(time) - 1] > 0
+if outside[edge] > 0
   let settle_ms = 1000
 end
 * over must be low again once the hold-off has ended
 let late = time gt settle_fall + 1m
 let over_late_v = vecmax(v(over)*late)
-let error_end_mv = (v(xdut.vint)[length(time) - 1] - v(xdut.vref)[length(time) - 1])*1000
-let error_peak_mv = vecmax(error*after)*1000
+let error_end_mv = (v(xdut.vint)[edge] - v(xdut.vref)[edge])*1000
+let error_peak_mv = vecmax(error*after*before_tone)*1000
 echo "settle_ms = $&settle_ms"
 echo "over_late_v = $&over_late_v"
 echo "error_end_mv = $&error_end_mv"

@@ -26,11 +26,7 @@ xfb_cap fb vh sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xfb_r1 fb vss fb_r1 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfb_r2 fb_r1 vss fb_r2 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfb_r3 fb_r2 vss fb_r3 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfb_r4 fb_r3 vss fb_r4 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfb_r5 fb_r4 vss fb_r5 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfb_r6 fb_r5 vss fb_r6 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfb_r7 fb_r6 vss fb_r7 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfb_r8 fb_r7 vss tap tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfb_r4 fb_r3 vss tap tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * mirror load
 xload load load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
