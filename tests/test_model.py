@@ -497,9 +497,9 @@ def test_spice_values(text, value):
 def test_channel_wires_and_flat_channel():
     cell = BENCH.channel_cell()
     assert BENCH.channel_wires(cell) == pytest.approx({"vint": 30e-15, "iin": 20e-15, "out": 20e-15})
-    flat = BENCH.flat_channel(cell, ["vint", "iin", "vref", "ibias", "vdd", "vss"])
+    flat = BENCH.flat_channel(cell, ["vint", "iin", "vref", "tapm", "ibias", "settle", "vdd", "vss"])
     reset = next(line for line in flat.splitlines() if line.endswith("reset_loop"))
-    assert reset.split()[1:7] == ["vint", "ret", "vref", "ib_reset", "vdd", "0"]
+    assert reset.split()[1:9] == ["vint", "ret", "vref", "tapm", "ib_reset", "settle", "vdd", "0"]
     assert " vss" not in flat
 
 
