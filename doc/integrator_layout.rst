@@ -95,7 +95,7 @@ The overload cell is 74.2 um wide and 51.1 um high (3,794 um²). It is drawn wit
      - Devices
      - Instances
    * - sense pair, n-well on tail
-     - xmp_sense_low and xmp_sense_high (pfet_01v8, w = 4 um a finger, l = 1 um)
+     - xmp_sense_low and xmp_sense_high (pfet_01v8_lvt, w = 4 um a finger, l = 1 um)
      - four instances of two fingers, in the order low, high, high, low
    * - NMOS, substrate on vss
      - xmn_ref, xmn_low, xmn_low_copy, xmn_high_copy, xmn_high in one row, the NAND's and inverters' NMOS in the next

@@ -9,10 +9,10 @@ channel {vcmi ibias vss vdd over flag flag_n trip_high trip_low pgate high low t
 # sense pair in abba order, in its own well on tail
 lassign [region n tail 0.0 {
     {{
-        {xmp_sense_low_0 pfet_01v8 4 1 2 low tail iin}
-        {xmp_sense_high_0 pfet_01v8 4 1 2 high tail vcmi}
-        {xmp_sense_high_1 pfet_01v8 4 1 2 high tail vcmi}
-        {xmp_sense_low_1 pfet_01v8 4 1 2 low tail iin}
+        {xmp_sense_low_0 pfet_01v8_lvt 4 1 2 low tail iin}
+        {xmp_sense_high_0 pfet_01v8_lvt 4 1 2 high tail vcmi}
+        {xmp_sense_high_1 pfet_01v8_lvt 4 1 2 high tail vcmi}
+        {xmp_sense_low_1 pfet_01v8_lvt 4 1 2 low tail iin}
     } {tail low high} {iin vcmi}}
 }] top
 
