@@ -4,7 +4,7 @@ begin $cell
 
 # h's summing node has its trunk between vss and vref, away from vint,
 # because any capacitance from sum to vint adds to the 34 fF of c1
-channel {vdd ibias ih pt nt p1 p2 p3 p4 vgr x clamp ga gb gnf gpf dn dp iin htail d1 d2 o1 vb vh vint vss sum vref vavg}
+channel {ho tapm fb settle s_n s_p hold d_off d_en f_off f_on b_on b_off mid tail_gate load out in_tail fb_tail vdd ibias ih pt nt p1 p2 p3 p4 vgr x clamp ga gb gnf gpf dn dp iin htail d1 d2 o1 vb vh vint vss sum vref vavg}
 
 # 24:1 reducer, five rows of five units with the output unit in the middle
 # and a shorted dummy at each end of a row
@@ -50,11 +50,11 @@ lassign [region p vss 0.0 [concat {
     {{
         {xm_ld1 nfet_01v8 4 4 1 d1 vss d1}
         {xm_ld2 nfet_01v8 4 4 1 d2 vss d1}
-        {xm_out nfet_01v8 8 2 1 vh vss d2}
+        {xm_out nfet_01v8 8 2 1 ho vss d2}
         {xa_tail nfet_01v8 1.25 2 1 rtail vss ibias}
         {xa_in1 nfet_01v8 8 4 1 o1 rtail vref}
         {xa_in2 nfet_01v8 8 4 1 vb rtail x}
-    } {vss d1 d2 vh rtail o1 vb} {vref x d1 d2 ibias}}
+    } {vss d1 d2 ho rtail o1 vb} {vref x d1 d2 ibias}}
     {{
         {xta nfet_01v8_lvt 1 1 1 vh x ga}
         {xtb nfet_01v8_lvt 1 1 1 x vh gb}
@@ -83,21 +83,24 @@ lassign [region n vdd [expr {$top + 2.0}] [concat {
     {{
         {xm_ref pfet_01v8 2 1 1 ih vdd ih}
         {xm_tail pfet_01v8 4 1 1 htail vdd ih}
-        {xm_src pfet_01v8 8 1 1 vh vdd ih}
+        {xm_src pfet_01v8 8 1 1 ho vdd ih}
         {xa_ld1 pfet_01v8 2 2 1 o1 vdd o1}
         {xa_ld2 pfet_01v8 2 2 1 vb vdd o1}
-    } {vdd ih htail vh o1 vb} {ih o1}}
+    } {vdd ih htail ho o1 vb} {ih o1}}
 } [reducer p vdd dp]]] top edge
 lappend right $edge
 
-# wells on x: the r1 gate's diode units, then r1 and the class-ab pmos follower.
-# r1 has its own short row, so that its lim and sum tracks stay short.
+# wells on x: the r1 gate's diode units, then r1, the settle switch's two
+# pfets on sum and the class-ab pmos follower. r1 has its own short row, so
+# that its lim and sum tracks stay short, and so do the switch's.
 lassign [region n x [expr {$top + 2.0}] {
     {{{xa pfet_01v8 2 2 16 x p1 p1}} {x p1} {p1}}
     {{
         {xr1 pfet_01v8 2 2 1 lim sum vgr}
+        {xsf_sum pfet_01v8 0.84 0.15 1 sum mid f_off}
+        {xsf_dummy pfet_01v8 0.42 0.15 1 sum sum f_on}
         {xf_p pfet_01v8_lvt 2 1 1 x dn gpf}
-    } {x lim dn sum} {vgr gpf} 2.0}
+    } {x lim dn sum mid} {vgr gpf f_off f_on} 2.0}
 }] top edge
 lappend right $edge
 
@@ -172,24 +175,30 @@ set cap_x [expr {[tcl::mathfunc::max {*}$right] + 6.0}]
 
 # c1 over the wells, next to the sum and vint trunks, because on a long
 # wire beside sum's the few fF of vint would add to its 34 fF
-mim xc1 4.1 $row_x [expr {$top + 3.0}] sum vint
+set settle_y [mim xc1 4.1 $row_x [expr {$top + 3.0}] sum vint]
 
-# c2 is four 29 um units, the area of the schematic's one 58 um device.
-# The generator joins the plates only within a column: a bar over the
-# array joins the top plates, and a bar under it the bottom plates. The
-# top plates of a column meet only in their middle, so sum lands on a unit.
-set y 2.0
-generate xc2 $cap_x $y cap_mim_m3_1 w 29 l 29 nx 2 ny 2
-foreach left {0.395 32.455} {
-    rect metal4 [expr {$cap_x+$left}] [expr {$y+60.0}] [expr {$cap_x+$left+28.61}] [expr {$y+62.7}]
+# a capacitor larger than the generator draws (30 um at most) is a 2 by 2
+# array of units of exactly its area. The generator joins the plates only
+# within a column: a bar over the array joins the top plates, and a bar
+# under it the bottom plates. The top plates of a column meet only in their
+# middle, so the top plate's wire lands on a unit.
+proc quad {name w x y top bottom} {
+    generate $name $x $y cap_mim_m3_1 w $w l $w nx 2 ny 2
+    set pitch [expr {$w + 3.06}]
+    foreach left [list 0.395 [expr {0.395 + $pitch}]] {
+        rect metal4 [expr {$x+$left}] [expr {$y+2*$w+2.0}] [expr {$x+$left+$w-0.39}] [expr {$y+2*$w+4.7}]
+    }
+    rect metal4 [expr {$x+0.395}] [expr {$y+2*$w+3.7}] [expr {$x+$pitch+$w+0.005}] [expr {$y+2*$w+4.7}]
+    foreach strip [list [expr {$w+1.34}] [expr {$w+1.34+$pitch}]] {
+        rect metal4 [expr {$x+$strip}] [expr {$y-1.5}] [expr {$x+$strip+0.52}] [expr {$y+1.0}]
+    }
+    route $bottom [expr {$y-1.0}] [expr {$x+$pitch+$w+1.86}]
+    route $top [expr {$y+$pitch+$w/2.0-0.56}] [expr {$x+1.0}]
+    return [expr {$y + 2*$w + 9.0}]
 }
-rect metal4 [expr {$cap_x+0.395}] [expr {$y+61.7}] [expr {$cap_x+61.065}] [expr {$y+62.7}]
-foreach strip {30.34 62.4} {
-    rect metal4 [expr {$cap_x+$strip}] [expr {$y-1.5}] [expr {$cap_x+$strip+0.52}] [expr {$y+1.0}]
-}
-route vh [expr {$y-1.0}] [expr {$cap_x+62.92}]
-route sum [expr {$y+46.0}] [expr {$cap_x+1.0}]
-set y [expr {$y + 67.0}]
+
+# c2, four 29 um units for the schematic's one 58 um device
+set y [quad xc2 29 $cap_x 2.0 sum vh]
 
 # h's miller capacitor, its top plate on rz, which stands to its left
 generate xrz [expr {$cap_x-3.0}] [expr {$y-3.0}] res_high_po_0p35 w 0.35 l 20 guard 0
@@ -198,7 +207,7 @@ stack $rz_x [expr {$y-2.0}]
 route d2 [expr {$y-2.0}] [expr {$rz_x+0.3}]
 stack $rz_x [expr {$y+20.0}]
 rect metal4 [expr {$rz_x-0.3}] [expr {$y+19.5}] [expr {$cap_x+1.0}] [expr {$y+20.5}]
-set y [mim xcc 22.4 $cap_x $y "" vh]
+set y [mim xcc 22.4 $cap_x $y "" ho]
 
 # the buffer's capacitor
 set y [mim xcb 22.4 $cap_x $y vb vss]
@@ -226,8 +235,86 @@ square metal4 $row_x $gate_y 0.3
 route vavg $gate_y $row_x
 set row_x $saved_row_x
 
-# the space above the averager's capacitor is kept for the recovery path
+# the settle driver's high pass above the averager's capacitor
+quad xfb_cap 15.8 $cap_x [expr {$top + 4.0}] fb vh
+
+# settle control, switch and driver above c1, clear of the capacitor column.
+# nmos first: the control logic, the switches and the driver's gate, then
+# the driver's tails and pairs
+lassign [region p vss $settle_y {
+    {{
+        {xin_n nfet_01v8 0.42 0.15 1 s_n vss settle}
+        {xbuf_n nfet_01v8 0.42 0.15 1 s_p vss s_n}
+        {xhold_down nfet_01v8 0.42 0.15 1 hold hold_sink s_n}
+        {xhold_sink nfet_01v8 2 4 1 hold_sink vss nt}
+        {xhold_cap nfet_01v8 2 2 1 vss vss hold}
+        {xdoff_n nfet_01v8 0.42 0.15 1 d_off vss hold}
+        {xden_n nfet_01v8 0.42 0.15 1 d_en vss d_off}
+        {xfoff_na nfet_01v8 0.84 0.15 1 f_off foff_mid s_p}
+        {xfoff_nb nfet_01v8 0.84 0.15 1 foff_mid vss b_off}
+        {xfon_n nfet_01v8 0.42 0.15 1 f_on vss f_off}
+        {xbon_na nfet_01v8 0.42 0.15 1 b_on vss s_p}
+        {xbon_nb nfet_01v8 0.42 0.15 1 b_on vss f_on}
+        {xboff_n nfet_01v8 0.42 0.15 1 b_off vss b_on}
+    } {vss s_n s_p hold hold_sink d_off d_en f_off foff_mid f_on b_on b_off}
+      {settle s_n nt hold d_off s_p b_off f_off f_on b_on}}
+    {{
+        {xsb_n nfet_01v8 1 0.15 1 ho vh b_on}
+        {xsf_n nfet_01v8 0.42 0.15 1 mid ho f_on}
+        {xpark nfet_01v8 0.42 0.15 1 mid x b_on}
+        {xavg_set_n nfet_01v8 0.42 0.15 1 vavg vint f_on}
+        {xgate_n nfet_01v8 0.42 0.15 1 tail_gate ibias d_en}
+        {xgate_off nfet_01v8 0.42 0.15 1 tail_gate vss d_off}
+        {xout_n nfet_01v8 2 0.15 1 vh out d_en}
+    } {vss ho vh mid x vavg vint tail_gate ibias out} {b_on f_on d_en d_off}}
+    {{
+        {xtail_in nfet_01v8 5 2 2 in_tail vss tail_gate}
+        {xtail_fb nfet_01v8 5 2 1 fb_tail vss tail_gate}
+        {xin_ref nfet_01v8 5 0.5 4 load in_tail tapm}
+        {xin_sig nfet_01v8 5 0.5 4 out in_tail vint}
+        {xfb_ref nfet_01v8_lvt 1 2 1 load fb_tail tapm}
+        {xfb_sig nfet_01v8_lvt 1 2 1 out fb_tail fb}
+    } {vss in_tail fb_tail load out} {tail_gate tapm vint fb}}
+}] top
+
+# pmos on vdd in the same order
+lassign [region n vdd [expr {$top + 2.0}] {
+    {{
+        {xin_p pfet_01v8 0.84 0.15 1 s_n vdd settle}
+        {xbuf_p pfet_01v8 0.84 0.15 1 s_p vdd s_n}
+        {xhold_up pfet_01v8 0.84 0.15 1 hold vdd s_n}
+        {xdoff_p pfet_01v8 0.84 0.15 1 d_off vdd hold}
+        {xden_p pfet_01v8 0.84 0.15 1 d_en vdd d_off}
+        {xfoff_pa pfet_01v8 0.84 0.15 1 f_off vdd s_p}
+        {xfoff_pb pfet_01v8 0.84 0.15 1 f_off vdd b_off}
+        {xfon_p pfet_01v8 0.84 0.15 1 f_on vdd f_off}
+        {xbon_pa pfet_01v8 1.68 0.15 1 bon_mid vdd s_p}
+        {xbon_pb pfet_01v8 1.68 0.15 1 b_on bon_mid f_on}
+        {xboff_p pfet_01v8 0.84 0.15 1 b_off vdd b_on}
+    } {vdd s_n s_p hold d_off d_en f_off f_on bon_mid b_on b_off}
+      {settle s_n hold d_off s_p b_off f_off f_on b_on}}
+    {{
+        {xsb_p pfet_01v8 2 0.15 1 ho vh b_off}
+        {xsf_p pfet_01v8 0.42 0.15 1 mid ho f_off}
+        {xavg_set_p pfet_01v8 0.84 0.15 1 vavg vint f_off}
+        {xgate_p pfet_01v8 0.42 0.15 1 tail_gate ibias d_off}
+        {xout_p pfet_01v8 4 0.15 1 vh out d_off}
+        {xpark_load pfet_01v8 0.42 0.15 1 load vdd d_en}
+        {xpark_out pfet_01v8 0.42 0.15 1 out vdd d_en}
+        {xpark_in pfet_01v8 0.42 0.15 1 in_tail vdd d_en}
+        {xpark_fb pfet_01v8 0.42 0.15 1 fb_tail vdd d_en}
+        {xload pfet_01v8 4 1 1 load vdd load}
+        {xmirror pfet_01v8 4 1 1 out vdd load}
+    } {vdd ho vh mid vavg vint tail_gate ibias out load in_tail fb_tail}
+      {b_off f_off d_off d_en load}}
+}] top
+
+# the driver's series pfets from fb to the tap, in a well on the tap
+lassign [region n tapm [expr {$top + 2.0}] {
+    {{{xfb_r pfet_01v8 0.42 20 4 fb tapm vss ends}} {tapm fb} {vss}}
+}] top
+puts "settle regions from $settle_y to $top, capacitor column at $cap_x"
 
 trunks
-ports {vint iin vref ibias vdd vss}
+ports {vint iin vref tapm ibias settle vdd vss}
 finish $cell
