@@ -61,18 +61,19 @@ proc ring {type x1 y1 x2 y2} {
     tap $type [expr {$x2-0.6}] $y1 $x2 $y2
 }
 
-# one vertical metal3 trunk per net in the channel on the left
-proc channel {nets} {
+# one vertical metal3 trunk per net in the channel on the left, which
+# starts at the cell's left edge unless an origin is given
+proc channel {nets {origin 0.0}} {
     global trunk_nets trunk_x taps ends ring_x row_x
     set trunk_nets $nets
     set i 0
     foreach net $nets {
-        set trunk_x($net) [expr {0.8 + $i*1.2}]
+        set trunk_x($net) [expr {$origin + 0.8 + $i*1.2}]
         set taps($net) {}
         set ends($net) {}
         incr i
     }
-    set ring_x [expr {0.8 + $i*1.2 + 0.6}]
+    set ring_x [expr {$origin + 0.8 + $i*1.2 + 0.6}]
     set row_x [expr {$ring_x + 1.8}]
 }
 

@@ -4,7 +4,7 @@ begin $cell
 
 # h's summing node has its trunk between vss and vref, away from vint,
 # because any capacitance from sum to vint adds to the 34 fF of c1
-channel {ho tapm fb settle s_n s_p hold d_off d_en f_off f_on b_on b_off mid tail_gate load out in_tail fb_tail vdd ibias ih pt nt p1 p2 p3 p4 vgr x clamp ga gb gnf gpf dn dp iin htail d1 d2 o1 vb vh vint vss sum vref vavg}
+channel {ho tapm fb settle mid f_off f_on vdd ibias ih pt nt p1 p2 p3 p4 vgr x clamp ga gb gnf gpf dn dp iin htail d1 d2 o1 vb vh vint vss sum vref vavg}
 
 # 24:1 reducer, five rows of five units with the output unit in the middle
 # and a shorted dummy at each end of a row
@@ -30,7 +30,7 @@ proc reducer {polarity rail diode} {
 }
 
 # nmos in the substrate: bias mirrors, series sinks, amplifiers, transdiodes, reducer
-set right {}
+set extents {}
 lassign [region p vss 0.0 [concat {
     {{
         {xmb_ref nfet_01v8 5 2 1 ibias vss ibias}
@@ -64,7 +64,7 @@ lassign [region p vss 0.0 [concat {
         {xf_n nfet_01v8_lvt 2 1 1 x dp gnf}
     } {vss vh x ga gb vb gnf dp} {ga gb gnf}}
 } [reducer n vss dn]]] top edge
-lappend right $edge
+lappend extents $top $edge
 
 # pmos on vdd: nanoamp sources, h's bias and output, buffer loads, reducer
 lassign [region n vdd [expr {$top + 2.0}] [concat {
@@ -88,7 +88,7 @@ lassign [region n vdd [expr {$top + 2.0}] [concat {
         {xa_ld2 pfet_01v8 2 2 1 vb vdd o1}
     } {vdd ih htail ho o1 vb} {ih o1}}
 } [reducer p vdd dp]]] top edge
-lappend right $edge
+lappend extents $top $edge
 
 # wells on x: the r1 gate's diode units, then r1, the settle switch's two
 # pfets on sum and the class-ab pmos follower. r1 has its own short row, so
@@ -102,7 +102,7 @@ lassign [region n x [expr {$top + 2.0}] {
         {xf_p pfet_01v8_lvt 2 1 1 x dn gpf}
     } {x lim dn sum mid} {vgr gpf f_off f_on} 2.0}
 }] top edge
-lappend right $edge
+lappend extents $top $edge
 
 # nmos of r1's clamp and the averager, right above r1. The clamp row is
 # short and lowest, so that lim reaches r1 over a few microns.
@@ -118,7 +118,7 @@ lassign [region p vss [expr {$top + 2.0}] {
         {xavg_tail nfet_01v8 1 20 1 vavg_tail vss nt}
     } {vss vavg_mirror vavg_tail vavg} {nt vint vavg}}
 }] top edge
-lappend right $edge
+lappend extents $top $edge
 jumper lim {xr1 xlim}
 
 # the averager's mirror and the clamp source on vdd
@@ -129,7 +129,7 @@ lassign [region n vdd [expr {$top + 2.0}] {
         {xclamp_source pfet_01v8 2 4 1 clamp vdd pt}
     } {vdd vavg_mirror vavg clamp} {vavg_mirror pt}}
 }] top edge
-lappend right $edge
+lappend extents $top $edge
 jumper vavg_mirror {xavg_in xavg_diode}
 
 # h's input pair on its tail, in abba order
@@ -141,7 +141,7 @@ lassign [region n htail [expr {$top + 2.0}] {
         {xm_in1b pfet_01v8_lvt 5 1 1 d1 htail sum}
     } {htail d1 d2} {sum vref}}
 }] top edge
-lappend right $edge
+lappend extents $top $edge
 
 # r1 gate chain: units b and c on p2, d and e on p4, the buffer's diode on vb
 foreach {net line} {
@@ -150,7 +150,7 @@ foreach {net line} {
     vb {{{xd_p pfet_01v8_lvt 2 1 1 vb gpf gpf}} {vb gpf} {gpf}}
 } {
     lassign [region n $net [expr {$top + 2.0}] [list $line]] top edge
-    lappend right $edge
+    lappend extents $top $edge
 }
 
 # capacitors in a column right of the wells. Each plate reaches its trunk
@@ -171,11 +171,11 @@ proc mim {name w x y top bottom} {
     route $bottom $above [expr {$x+$width-0.02}]
     return [expr {$above + 2.5}]
 }
-set cap_x [expr {[tcl::mathfunc::max {*}$right] + 6.0}]
+set cap_x [expr {[tcl::mathfunc::max {*}[lmap {t e} $extents {set e}]] + 6.0}]
 
 # c1 over the wells, next to the sum and vint trunks, because on a long
 # wire beside sum's the few fF of vint would add to its 34 fF
-set settle_y [mim xc1 4.1 $row_x [expr {$top + 3.0}] sum vint]
+set c1_top [mim xc1 4.1 $row_x [expr {$top + 3.0}] sum vint]
 
 # a capacitor larger than the generator draws (30 um at most) is a 2 by 2
 # array of units of exactly its area. The generator joins the plates only
@@ -236,12 +236,25 @@ route vavg $gate_y $row_x
 set row_x $saved_row_x
 
 # the settle driver's high pass above the averager's capacitor
-quad xfb_cap 15.8 $cap_x [expr {$top + 4.0}] fb vh
+set island_y [quad xfb_cap 15.8 $cap_x [expr {$top + 4.0}] fb vh]
 
-# settle control, switch and driver above c1, clear of the capacitor column.
-# nmos first: the control logic, the switches and the driver's gate, then
-# the driver's tails and pairs
-lassign [region p vss $settle_y {
+# settle control, switch and driver in an island above the high pass, right
+# of every region that reaches its height. The island has a channel of its
+# own, and each net that it shares with the cell joins its trunk on metal4.
+set island_x 0.0
+foreach {upper edge} $extents {
+    if {$upper > $island_y} {set island_x [expr {max($island_x, $edge + 2.0)}]}
+}
+set main [list $trunk_nets [array get trunk_x] [array get taps] [array get ends] $ring_x $row_x]
+array unset trunk_x
+array unset taps
+array unset ends
+set shared {vss vdd nt settle tapm ibias vint vavg x vh ho mid f_off f_on fb}
+channel [concat $shared {s_n s_p hold d_off d_en b_on b_off tail_gate load out in_tail fb_tail fb_r2}] $island_x
+
+# nmos: the control logic, the switches and the driver's gate, then the
+# driver's tails and pairs
+lassign [region p vss $island_y {
     {{
         {xin_n nfet_01v8 0.42 0.15 1 s_n vss settle}
         {xbuf_n nfet_01v8 0.42 0.15 1 s_p vss s_n}
@@ -309,11 +322,44 @@ lassign [region n vdd [expr {$top + 2.0}] {
       {b_off f_off d_off d_en load}}
 }] top
 
-# the driver's series pfets from fb to the tap, in a well on the tap
+# the four series pfets from fb to the tap, two to a row, in a well on the tap
 lassign [region n tapm [expr {$top + 2.0}] {
-    {{{xfb_r pfet_01v8 0.42 20 4 fb tapm vss ends}} {tapm fb} {vss}}
-}] top
-puts "settle regions from $settle_y to $top, capacitor column at $cap_x"
+    {{{xfb_ra pfet_01v8 0.42 20 2 fb fb_r2 vss ends}} {tapm fb fb_r2} {vss}}
+    {{{xfb_rb pfet_01v8 0.42 20 2 fb_r2 tapm vss ends}} {tapm fb_r2} {vss}}
+}] island_top island_right
+
+# the joins step up from the island's lower edge. vint joins above c1, so
+# that its wire crosses no trunk of sum.
+set joins {}
+set y [expr {$island_y + 1.0}]
+foreach net $shared {
+    if {$net eq "vint"} {
+        set at [expr {$c1_top - 1.0}]
+    } else {
+        set at $y
+        set y [expr {$y + 1.2}]
+    }
+    lappend joins $net $at
+    via3 $trunk_x($net) $at
+    lappend ends($net) $at
+}
+set island_trunks [array get trunk_x]
+trunks
+
+lassign $main trunk_nets saved_x saved_taps saved_ends ring_x row_x
+array unset trunk_x
+array unset taps
+array unset ends
+array set trunk_x $saved_x
+array set taps $saved_taps
+array set ends $saved_ends
+array set island_x_of $island_trunks
+foreach {net at} $joins {
+    rect metal4 [expr {$trunk_x($net)-0.3}] [expr {$at-0.3}] [expr {$island_x_of($net)+0.3}] [expr {$at+0.3}]
+    via3 $trunk_x($net) $at
+    lappend ends($net) $at
+}
+puts "island from $island_x $island_y to $island_right $island_top, capacitor column at $cap_x"
 
 trunks
 ports {vint iin vref tapm ibias settle vdd vss}
