@@ -3,8 +3,10 @@ source layout/common.tcl
 begin $cell
 
 # h's summing node has its trunk between vss and vref, away from vint,
-# because any capacitance from sum to vint adds to the 34 fF of c1
-channel {ho tapm fb settle mid f_off f_on vdd ibias ih pt nt p1 p2 p3 p4 vgr x clamp ga gb gnf gpf dn dp iin htail d1 d2 o1 vb vh vint vss sum vref vavg}
+# because any capacitance from sum to vint adds to the 34 fF of c1.
+# The driver's fb is held only through its series pfets, so its trunks have
+# quiet neighbours: a logic edge next to fb would step the driver's offset.
+channel {settle ho mid f_off f_on tapm fb vdd ibias ih pt nt p1 p2 p3 p4 vgr x clamp ga gb gnf gpf dn dp iin htail d1 d2 o1 vb vh vint vss sum vref vavg}
 
 # 24:1 reducer, five rows of five units with the output unit in the middle
 # and a shorted dummy at each end of a row
@@ -249,7 +251,7 @@ set main [list $trunk_nets [array get trunk_x] [array get taps] [array get ends]
 array unset trunk_x
 array unset taps
 array unset ends
-set shared {vss vdd nt settle tapm ibias vint vavg x vh ho mid f_off f_on fb}
+set shared {fb tapm vss vdd nt settle ibias vint vavg x vh ho mid f_off f_on}
 channel [concat $shared {s_n s_p hold d_off d_en b_on b_off tail_gate load out in_tail fb_tail fb_r2}] $island_x
 
 # nmos: the control logic, the switches and the driver's gate, then the
@@ -287,7 +289,7 @@ lassign [region p vss $island_y {
         {xin_sig nfet_01v8 5 0.5 4 out in_tail vint}
         {xfb_ref nfet_01v8_lvt 1 2 1 load fb_tail tapm}
         {xfb_sig nfet_01v8_lvt 1 2 1 out fb_tail fb}
-    } {vss in_tail fb_tail load out} {tail_gate tapm vint fb}}
+    } {vss in_tail fb_tail load out} {tail_gate vint tapm fb}}
 }] top
 
 # pmos on vdd in the same order
