@@ -348,6 +348,7 @@ foreach net $shared {
 set island_trunks [array get trunk_x]
 trunks
 
+# back to the cell's channel, and the joins on metal4
 lassign $main trunk_nets saved_x saved_taps saved_ends ring_x row_x
 array unset trunk_x
 array unset taps
@@ -355,9 +356,9 @@ array unset ends
 array set trunk_x $saved_x
 array set taps $saved_taps
 array set ends $saved_ends
-array set island_x_of $island_trunks
+array set island_trunk_x $island_trunks
 foreach {net at} $joins {
-    rect metal4 [expr {$trunk_x($net)-0.3}] [expr {$at-0.3}] [expr {$island_x_of($net)+0.3}] [expr {$at+0.3}]
+    rect metal4 [expr {$trunk_x($net)-0.3}] [expr {$at-0.3}] [expr {$island_trunk_x($net)+0.3}] [expr {$at+0.3}]
     via3 $trunk_x($net) $at
     lappend ends($net) $at
 }
