@@ -256,18 +256,18 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
      - 170.6 um
      - 35,115 um²
    * - reset_loop
-     - 164.0 um
-     - 227.8 um
-     - 37,348 um²
+     - 172.2 um
+     - 270.2 um
+     - 46,525 um²
 
-The areas are those of ``signoff run signoff/core.toml`` on commit 2ed2c60 (``make signoff``). The integrator's is the same on commit b911879, which placed the overload comparator right of Ci. The differentiator and the bias cell are not drawn yet.
+The areas are those of ``signoff run signoff/core.toml`` on commit 634d413 (``make signoff``), with the reset loop's settle mode drawn. The integrator's has been the same since commit b911879, which placed the overload comparator right of Ci. The differentiator and the bias cell are not drawn yet.
 
 .. figure:: integrator_layout.png
    :width: 100%
 
-   The drawn integrator (layout, not extracted), rendered by ``make picture`` from the layout of commit b911879. The fold sinks are at the bottom, the input pair above them with Ci and then the overload comparator to its right, and the PMOS row at the top.
+   The drawn integrator (layout, not extracted), rendered by ``make picture`` from the layout of commit 634d413. The fold sinks are at the bottom, the input pair above them with Ci and then the overload comparator to its right, and the PMOS row at the top.
 
 .. figure:: reset_loop_layout.png
    :width: 100%
 
-   The drawn reset loop (layout, not extracted), rendered by ``make picture`` from the layout of commit 2ed2c60. The NMOS rows are at the bottom with the PMOS rows above them, C1 is at the top and C2 at the lower right.
+   The drawn reset loop (layout, not extracted), rendered by ``make picture`` from the layout of commit 634d413. The NMOS rows are at the bottom with the PMOS rows above them, C1 is at the top left, C2 at the lower right and the settle mode's island at the upper right.

@@ -6,7 +6,7 @@ The integrator cell holds A1, the folded-cascode OTA, Ci, a cap_mim_m3_1 of 15.6
 .. figure:: integrator_layout.png
    :width: 100%
 
-   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit b911879. The fold sinks are at the bottom, the input pair above them with Ci and then the overload comparator to its right, and the PMOS row at the top. The metal3 trunks run up the left edge.
+   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit 634d413. The fold sinks are at the bottom, the input pair above them with Ci and then the overload comparator to its right, and the PMOS row at the top. The metal3 trunks run up the left edge.
 
 Placement
 ---------
@@ -85,7 +85,7 @@ The overload cell is 74.2 um wide and 51.1 um high (3,794 um²). It is drawn wit
 .. figure:: overload_layout.png
    :width: 80%
 
-   The drawn overload comparator (not extracted), rendered by ``make picture`` from the layout of commit b911879. The sense pair is at the bottom, the NMOS region in the middle and the PMOS region at the top.
+   The drawn overload comparator (not extracted), rendered by ``make picture`` from the layout of commit 634d413. The sense pair is at the bottom, the NMOS region in the middle and the PMOS region at the top.
 
 .. list-table::
    :header-rows: 1

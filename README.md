@@ -30,7 +30,7 @@ The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts th
 | cortia_channel | the level above the four cells, included by the testbenches | spice/cortia_channel.sp |
 | cortia_trim | the serial trim interface that holds the Cd codes of four channels, synthesisable SystemVerilog routed on sky130hd by the stock OpenROAD flow (Trim interface) | logic/cortia_trim.sv |
 
-The integrator and the reset loop are drawn in Magic from the PDK's device generators, with the integrator's input pair and the reset loop's 24:1 reducer in common centroid, and both pass DRC and LVS (Integrator layout and Reset loop layout, sections Sign-off). The channel's testbenches simulate them extracted. The reset loop is drawn without its recovery path, and the bias and differentiator cells are still schematics.
+The integrator and the reset loop are drawn in Magic from the PDK's device generators, with the integrator's input pair and the reset loop's 24:1 reducer in common centroid, and both pass DRC and LVS (Integrator layout and Reset loop layout, sections Sign-off). The channel's testbenches simulate them extracted. The reset loop is drawn with its settle mode, and the bias and differentiator cells are still schematics.
 
 ## Ports
 
