@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with the kit's model parameters. A second review of the plan later added the cases R2-1 to R2-3, a rerun of the first channel the cases RV-1 to RV-4, and a review of the corner, recovery and layout plan the cases R3-1 to R3-5. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. A covering test that is not built yet is marked so, and its item stands in signoff/pending.
+The plan of the channel was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with the kit's model parameters. A second review of the plan later added the cases R2-1 to R2-3, a rerun of the first channel the cases RV-1 to RV-4, a review of the corner, recovery and layout plan the cases R3-1 to R3-5, a review of the landed channel the cases R4-1 to R4-8, and a review of the settle plan the cases R5-1, R5-2 and R5-4. The cases R4-9 to R4-12 belong to the drawn channel and R5-3 and R5-5 to the four-channel array, and are not listed until those are built. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. A covering test that is not built yet is marked so, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - DR3
      - A DC step of a few hundred picoamperes saturates A1, and the linear loop alone takes seconds to bring it back. Every bench starts from the operating point, so no row sees it.
      - medium
-     - A recovery path acting on the average of vint. Three designs were tried (the notes on the recovery path among the design failures), and none yet holds the channel's operating point at every corner, so none is instantiated.
-     - The recovery decks recovery_powerup, recovery_pos, recovery_neg and recovery_zero with rows settle_ms at most 10 ms at every corner at 0 and 70 C. They run in CI and stand in signoff/pending.
+     - Three analog recovery paths on the average of vint were tried and not kept (the notes on the recovery path among the design failures). Recovery now goes through the settle mode that the host raises (R4-1).
+     - The recovery decks recovery_powerup, recovery_pos, recovery_neg and recovery_zero, with rows settle_ms at most 2 ms at every corner at 0 and 70 C, in CI. Places still missed stand in signoff/pending.
    * - DR4
      - A pfet_01v8 pair in A2 has no tail headroom at vcm = vdd/2 at ss, 1.7 V and 0 C. An nfet_01v8 pair would need about 2,500 um2 per device for flicker noise.
      - medium
@@ -35,7 +35,7 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - DR5
      - A read frame, or a frame one clock short or long, rewrites the code and moves the gain by up to 25%. sdo is unknown after reset.
      - medium
-     - A write bit, application only after exactly eight clocks, read frames that change nothing, and the shift register and counter cleared on reset and on each fall of cs_n.
+     - A write bit, application only after exactly the frame's sixteen clocks, read frames that change nothing, and the shift register and counter cleared on reset and on each fall of cs_n.
      - Row logic_bench (bench logic: the self-checking testbench sends short, long and read frames to every address and resets in mid-frame, and the reset test fails on any unknown output), met with 0 failures in the sign-off run named in the README (Results). The fall of cs_n starts a new frame through a frame mark that the first sclk edge reads, so that no clear races the apply at the rise of cs_n (Trim interface, section Frames). The planted fault long_frame_applies is caught by that row.
    * - DR6
      - A supply step moves vh's reference and the reducer's input node by different fractions of vdd and drives about 0.4 nA into iin at 5 nA DC input.
@@ -75,8 +75,8 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - R2-3
      - Every locked bench starts from the solved operating point, so a channel that latches after power-up or a 5 nA step still passes.
      - medium
-     - A row of the project's own, recovery.settle_ms at most 10 ms at every corner in CI, covering the supply ramp and both 5 nA steps.
-     - The recovery decks and their settle_ms rows run in CI and stand in signoff/pending until a recovery path holds (DR3).
+     - Rows of the project's own, settle_ms at most 2 ms at every corner in CI, covering the supply ramp and the steps to +5, -5 and 0 nA (R4-1).
+     - The recovery decks and their settle_ms rows in CI. Places still missed stand in signoff/pending.
    * - RV-1
      - At ss every bench stops with NaN at every node. reset_bias's xmb_na (nfet_01v8, w=0.42, l=20) falls in a BSIM4 bin whose Pclm is negative at ss only, and signoff's start-up file turns the model check off.
      - high
@@ -110,8 +110,8 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - R3-3
      - A recovery path that releases at the edge of saturation cannot meet 10 ms after power-up at zero input, because the linear loop needs 9 to 15 ms from 0.45 V to 50 mV.
      - high
-     - The recovery path acts on the average of vint and releases inside about 30 mV. Not built yet (DR3).
-     - The recovery decks, in signoff/pending.
+     - The settle mode replaces the recovery path (R4-1).
+     - The recovery decks.
    * - R3-4
      - A tone that starts at zero phase leaves vint's mean off vref by I/(wCi), 31.8 mV for the tran bench's 1 nA.
      - medium
@@ -122,3 +122,58 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
      - medium
      - The sequence is split into five decks that start from their own operating point and run in parallel, at a 2 us bound.
      - The CI time in the README.
+   * - R4-1
+     - After power-up the channel was still saturated 3 s later at tt, and after a step to +5 nA vint stayed 0.85 to 0.95 V from vref for 3 s at tt, ss and ff, because H's integral path carries at most about 13 fA.
+     - high
+     - A settle mode that the host raises after power-up and on each rising edge of over (Start-up, settle and overload in the datasheet). In settle H's amplifier holds the summing node at its own null as a follower, a driver sets vh from vint against vref's tap, and the reference filters are bypassed. The host's rule stands in every recovery deck as an edge-triggered stand-in that reads over.
+     - Rows recovery_powerup, recovery_pos, recovery_neg, recovery_zero, recovery_tone, powerup_op and powerup_tail, and the host-absent run (``make hostless``, outside CI). The places where a row is still missed stand in signoff/pending with their figures.
+   * - R4-2
+     - The pseudo-resistor pairs that filter vref, vcm, vcmi and A2's tail bias conduct 24 fS at ss and 0 C, so those nodes need minutes to reach their taps after power-up.
+     - high
+     - Each pair has a bypass switch that settle closes, a pfet_01v8_lvt with its source and n-well on the tap side, so that with settle low no junction on the filtered node has a DC voltage across it. The bias cell is split into the shared bias cell and the channel's own references cell, so that a channel's settle bypasses only its own filters.
+     - The block benches bias_ref and a2_bias (bypass time constants and off leakage at tt, ss and ff), and row powerup_op.
+   * - R4-3
+     - The supply reached the input at 9.1 to 18.9 nA/V at 10 kHz, through A2's tail node and xm2's gate into vcm, and through A1's pair into vcmi.
+     - high
+     - MOS capacitors in inversion or accumulation beside the MIMs of vcm, vcmi and vref, a pfet capacitor on A2's tail bias, a wider and shorter A2 input pair, which leaves the tail 0.32 V at ss and 0 C, and a narrower tail (Supply rejection through A2's tail).
+     - Row psr, at most 2 nA/V at every corner at 0 and 70 C (bench psr).
+   * - R4-4
+     - A2's tail mirrored an l=1 diode with l=4 devices and ran at 47 uA, not 65 uA.
+     - medium
+     - The tail is seven units of its own diode, and the output stage has its own diode.
+     - The a2_bias block bench prints the tail current and gm1, and rows bandwidth, input_noise and pm_differentiator.
+   * - R4-5
+     - ib_reset came from a w=4 device beside w=20 units and ran 19 to 27% high.
+     - medium
+     - Every mirror output of the bias cell is built from identical w=4 l=2 units, one for ib_reset and five for each 10 uA output.
+     - The bias_ref block bench prints every output current, and the loop rows.
+   * - R4-6
+     - A1's fold sinks sat 57 to 67 mV above their saturation voltage, where mismatch could push them into triode.
+     - medium
+     - A1's cascode bias diode is l=2.2 in place of 1.5, so the sinks sit 117 to 124 mV above their saturation voltage at tt, ss and ff.
+     - The integrator_ac block bench prints the sinks' margin and A1's gain, and the trim rows.
+   * - R4-7
+     - The power-up deck read vectors that no longer existed, and no row judged it, so it never ran.
+     - low
+     - The deck is gone. recovery_powerup compares the end of the power-up sequence with the benches' own operating point.
+     - Rows powerup_op and powerup_tail.
+   * - R4-8
+     - Ci's bottom plate was on iin, which put 12.6 fF from iin to the substrate.
+     - medium
+     - Ci's bottom plate is on vint, in the netlist, the stab bench's copy and the drawing.
+     - LVS of the integrator in ``signoff run signoff/core.toml``, and the extracted bandwidth and noise rows.
+   * - R5-1
+     - A settle loop fast enough for 0.5 ms tracks an excitation tone, and a release at a random phase leaves vh off by millivolts, which rails A1 again.
+     - high
+     - The host ramps its excitation off on over's rising edge and on again after the hold-off. At release vh must carry the input's DC current within 0.25 mV, so the release puts its charge on nodes held at low impedance: H's amplifier takes vh back while the driver still holds it, and a half-size dummy takes back the charge of the switch on the summing node.
+     - The recovery decks, which gate their tone with the host's envelope, and the deck recovery_tone_on, which leaves a 14 nA tone on through settle and is recorded with no row.
+   * - R5-2
+     - An overload flag on vint's average rises 0.6 to 1.1 ms after A1 rails, and iin collects charge meanwhile.
+     - high
+     - over compares iin with vcmi in a comparator of its own inside the integrator cell, with trip points about 40 mV from vcmi, and the settle loop returns the collected charge through the transdiodes. The host and the decks act on over's rising edge and hold off for 1 ms.
+     - The overload block bench (trip points, delay, current), the rows overload_delay_pos and overload_delay_zero (over within 50 us of vint leaving its 0.45 V swing), which stand open, and the rows recovery_flag_pos, recovery_flag_neg, recovery_flag_zero and recovery_idle_flag.
+   * - R5-4
+     - A guarded switch still leaves a junction on the summing node, which leaks 0.21 to 0.27 pA at ff and 70 C.
+     - medium
+     - Every device on the summing node is a pfet in a well on x: the switch's inner device, whose other side is parked on x outside settle, and its dummy.
+     - The op_* rows at ff and 70 C with the settle devices in place.

@@ -92,15 +92,14 @@ lassign [region n vdd [expr {$top + 2.0}] [concat {
 } [reducer p vdd dp]]] top edge
 lappend extents $top $edge
 
-# wells on x: the r1 gate's diode units, then r1, the settle switch's two
-# pfets on sum and the class-ab pmos follower. r1 has its own short row, so
+# wells on x: the r1 gate's diode units, then r1, the settle switch's pfet
+# on sum and the class-ab pmos follower. r1 has its own short row, so
 # that its lim and sum tracks stay short, and so do the switch's.
 lassign [region n x [expr {$top + 2.0}] {
     {{{xa pfet_01v8 2 2 16 x p1 p1}} {x p1} {p1}}
     {{
         {xr1 pfet_01v8 2 2 1 lim sum vgr}
-        {xsf_sum pfet_01v8 0.84 0.15 1 sum mid f_off}
-        {xsf_dummy pfet_01v8 0.42 0.15 1 sum sum f_on}
+        {xsf_sum pfet_01v8 0.42 0.15 1 sum mid f_off}
         {xf_p pfet_01v8_lvt 2 1 1 x dn gpf}
     } {x lim dn sum mid} {vgr gpf f_off f_on} 2.0}
 }] top edge

@@ -7,10 +7,8 @@ xsb_p ho b_off vh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * h's output to the summing node in settle, a t-switch whose middle is parked on x
 xsf_n mid f_on ho vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsf_p mid f_off ho vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the only devices on sum, pfets in a well on x
-xsf_sum sum f_off mid x sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* half-size dummy, on when the switch turns off, takes back the channel charge that it releases
-xsf_dummy sum f_on sum x sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the only device on sum, a pfet in a well on x, minimum size for its release charge
+xsf_sum sum f_off mid x sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the park follows b_on, so it closes only after the follower switch has opened
 xpark mid b_on x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends settle_switch

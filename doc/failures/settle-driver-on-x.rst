@@ -24,6 +24,6 @@ into the return path. With that change recovery_pos at tt and 27 C (0.8 ms
 debug run of the same deck) settled within 25 us of the rise of settle, with
 vint 32 mV from vref and vh 100 mV above x.
 
-Open: the gate capacitance of the driver's vref pair is switched at each edge
-of settle, which puts charge on the filtered vref unless the bias cell's bypass
-is still closed then.
+The gate capacitance of the driver's vref pair, switched at each edge of
+settle, then put charge on the filtered vref, so the driver now takes vref's
+tap (Settle driver's gate charge on vref).
