@@ -286,8 +286,8 @@ lassign [region p vss $island_y {
         {xtail_fb nfet_01v8 5 2 1 fb_tail vss tail_gate}
         {xin_ref nfet_01v8 5 0.5 4 load in_tail tapm}
         {xin_sig nfet_01v8 5 0.5 4 out in_tail vint}
-        {xfb_ref nfet_01v8_lvt 1 2 1 load fb_tail tapm}
-        {xfb_sig nfet_01v8_lvt 1 2 1 out fb_tail fb}
+        {xfb_ref nfet_01v8_lvt 2 2 1 load fb_tail tapm}
+        {xfb_sig nfet_01v8_lvt 2 2 1 out fb_tail fb}
     } {vss in_tail fb_tail load out} {tail_gate vint tapm fb}}
 }] top
 
@@ -325,8 +325,8 @@ lassign [region n vdd [expr {$top + 2.0}] {
 
 # the four series pfets from fb to the tap, two to a row, in a well on the tap
 lassign [region n tapm [expr {$top + 2.0}] {
-    {{{xfb_ra pfet_01v8 0.42 20 2 fb fb_r2 vss ends}} {tapm fb fb_r2} {vss}}
-    {{{xfb_rb pfet_01v8 0.42 20 2 fb_r2 tapm vss ends}} {tapm fb_r2} {vss}}
+    {{{xfb_ra pfet_01v8 0.6 20 2 fb fb_r2 vss ends}} {tapm fb fb_r2} {vss}}
+    {{{xfb_rb pfet_01v8 0.6 20 2 fb_r2 tapm vss ends}} {tapm fb_r2} {vss}}
 }] island_top island_right
 
 # the joins step up from the island's lower edge. vint joins above c1, so

@@ -16,17 +16,17 @@ xin_ref load tap in_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd
 xin_sig out vint in_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * feedback pair in strong inversion for vh's range, vh's high-passed copy against the tap
-xfb_ref load tap fb_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfb_sig out fb fb_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb_ref load tap fb_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfb_sig out fb fb_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedback through a high pass, so that the driver has its open-loop gain at dc and vint
 * settles on the tap rather than ks times vh's offset from it. the pfets in triode hold fb on the
 * tap at dc, also while the driver is off, so fb is never a floating node
 xfb_cap fb vh sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xfb_r1 fb vss fb_r1 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfb_r2 fb_r1 vss fb_r2 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfb_r3 fb_r2 vss fb_r3 tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfb_r4 fb_r3 vss tap tap sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfb_r1 fb vss fb_r1 tap sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfb_r2 fb_r1 vss fb_r2 tap sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfb_r3 fb_r2 vss fb_r3 tap sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfb_r4 fb_r3 vss tap tap sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * mirror load
 xload load load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
