@@ -67,6 +67,14 @@ Ports
      - input
      - about 0.7 V
      - 10 uA reference current, sunk by the bias cell
+   * - settle
+     - input
+     - vss or vdd
+     - high: settle mode, set by the host after power-up and for 0.5 ms after each rising edge of over
+   * - over
+     - output
+     - vss or vdd
+     - high while iin is more than about 40 mV from vcmi, that is while A1 has left its range
    * - vdd, vss
      - supply
      - 1.7 to 1.9 V
@@ -135,10 +143,30 @@ The largest input signal is limited at low frequency by the integrator's swing, 
 
 .. include:: datasheet_range.inc
 
-Recovery
-========
+Start-up and recovery
+=====================
 
-The reset loop's linear response needs seconds to bring vint back from saturation, and the recovery path that would shorten this is not built. After power-up, or after a DC input step of 5 nA, vint is therefore not back within 50 mV of vref by the end of any recovery testbench (15 ms, and 11 ms after the step to zero), and a 1 nA tone after the step to zero is not amplified. A 50 mV supply step at 5 nA of DC input moves vint by at most 39.5 mV, at ff and 70 C (recovery_supply testbench, commit 2ed2c60, extracted core, rest schematic).
+The DC reset loop is built for a high-pass corner below 100 Hz from teraohm elements, so on its own it needs seconds to bring vint back from saturation, and the reference filters need minutes at ss and 0 C to reach their taps after power-up. Start-up and recovery therefore go through the settle mode, which the host sets through the trim interface's settle bit (settle0 for this channel).
+
+In settle the filters of vcmi, vref, vcm and A2's tail bias are bypassed to their taps, H's amplifier becomes a follower that holds its summing node, and a driver sets vh from vint against vref's tap, so the settle loop is A1's integrator closed through the transdiodes, with a phase margin of 61 to 74 deg at zero input and 51 to 54 deg at 5 nA (settle_loop testbench at tt, ss and ff, 0 and 70 C, commit ff64238, extracted reset loop, rest schematic). When settle falls, H takes vh over with the charge that C2 then holds, and the driver lets go about 4 us later.
+
+The host must keep this rule:
+
+#. After power-up and the release of rst_n, keep settle high for 0.5 ms after the supply and reference current have come up, then clear it.
+#. On a rising edge of over, ramp the channel's excitation off, set settle for 0.5 ms, hold off for a further 1 ms, and then ramp the excitation on. Edges of over during the pulse and the hold-off are ignored.
+
+over rises when iin leaves vcmi by about 40 mV. A1 holds iin there until vint is within about 0.1 V of a rail, so over rises 62 to 64 us after vint leaves its 0.45 V swing at a 5 nA step, and 39 to 41 us at a 10 nA step. It draws 2.5 to 2.9 uA (overload testbench, schematic).
+
+On the schematic of every cell (recovery testbenches at tt, ss and ff, 0 and 70 C, on commit 2096a6a, before the summing node's switch lost its dummy and the driver's feedback pair was widened), vint was back within 50 mV of vref 0.09 to 0.15 ms after each DC step, and after the steps it stayed there to the end of the 6 ms testbench at every place but two: at ff and 70 C after the step to +5 nA and at ss and 0 C after the step to -5 nA, vint drifted after the release to 54 to 57 mV from vref, because the release leaves vh a few tenths of a millivolt from the value that carries the input, which only R1 removes, in seconds. After power-up the settle loop did not settle within the host's 0.5 ms at ss and at ff and 0 C (Settle loop disturbed during power-up at ss in the design notes). The figures of the whole run with the drawn reset loop are in the README (Results), and the open places in the pending list.
+
+The excitation must be off during the pulse. With a 14 nA tone at 10 kHz left on through settle after a step to +5 nA, vint ended at the upper rail at tt and 27 C (recovery_tone_on testbench, commit ff64238, extracted core, rest schematic).
+
+Without the host the channel still returns by itself, through R1 alone. After a step to +5 nA with settle never raised, vint was back within 50 mV of vref after 47.5 s at tt, 127 s at ss and 17.8 s at ff (``make hostless``, commit a59f458, schematic, outside CI; at ff the run started from ngspice's transient fallback of the operating point).
+
+Supply rejection
+================
+
+A supply ripple at 10 kHz reaches the output mainly through vcm and vcmi, whose filter capacitors are MIMs with MOS capacitors beside them. Referred to the input it is 1.5 to 1.8 nA/V at tt, ss and ff at 0 C and at tt and ss at 70 C (psr testbench of the whole run of commit ff64238, extracted core, rest schematic). At ff and 70 C that run found no operating point.
 
 .. include:: datasheet_recovery.inc
 
