@@ -54,7 +54,7 @@ xsettle settle nt f_on f_off b_on b_off d_en d_off vdd 0 settle_control
 xswitch ho vh hsum x f_on f_off b_on b_off vdd 0 settle_switch
 xavg_set_n vavg f_on vint 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xavg_set_p vavg f_off vint vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdriver vint vh tapm ib_reset nt d_en d_off vdd 0 settle_driver
+xdriver vint vh tapm ib_reset d_en d_off vdd 0 settle_driver
 
 * differentiator
 xbank vint dsum d4 d3 d2 d1 d0 vdd 0 cd_bank

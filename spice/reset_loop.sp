@@ -30,5 +30,5 @@ xavg_set_p vavg f_off vint vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 * the driver takes vref's tap, never x, because x is held only through the reducer's nanoamp
 * followers and moves with the transdiodes' current, and never vref itself, because the driver's
 * gate charge would land on vref's filter when it turns off after the bypass has opened
-xdriver vint vh tapm ibias nt d_en d_off vdd vss settle_driver
+xdriver vint vh tapm ibias d_en d_off vdd vss settle_driver
 .ends reset_loop

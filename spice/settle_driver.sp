@@ -1,4 +1,4 @@
-.subckt settle_driver vint vh tap ibias nt d_en d_off vdd vss
+.subckt settle_driver vint vh tap ibias d_en d_off vdd vss
 
 * tail gate, switched between the 2 uA diode and vss
 xgate_n tail_gate d_en ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
