@@ -57,6 +57,46 @@ end
     return f"op\nlet {name} = {error}\n{retries}{collapsed}"
 
 
+# the header's own solver first, then the other one, then each with ngspice's node damping
+SOLVER_VARIANTS = (None, "other", "nodedamping", "other nodedamping")
+
+
+def solver_variant(header, variant, path):
+    """A copy of the corner's header whose .option line names the other matrix solver, node damping, or both."""
+    lines = Path(header).read_text().splitlines()
+    for i, line in enumerate(lines):
+        if line.lower().startswith(".option"):
+            words = line.split()
+            if "other" in variant.split():
+                words = ["sparse" if w == "klu" else w for w in words] if "klu" in words else words + ["klu"]
+            if "nodedamping" in variant.split():
+                words.append("nodedamping")
+            lines[i] = " ".join(words)
+            break
+    else:
+        fail(f"no .option line in {header}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def log_errors(log):
+    """Lines of an ngspice log that void its figures. A nodeset on a missing node is dropped with a
+    warning, so it counts too; every operating point that a figure rests on is held to vint within
+    50 mV of vref by operating_points_solved and the op rows."""
+    return [line for line in log.splitlines()
+            if re.search(r"\berror\b|singular|timestep too small|could not be simulated"
+                         r"|nodeset on non-existent node", line, re.I)]
+
+
+def operating_points_solved(values):
+    """Every operating point of the run has vint within 50 mV of vref."""
+    names = ["vint_err_untrimmed_mv", "vint_err_mv"] + [f"vint_err_trim_{code}_mv" for code in SWEEP_CODES]
+    try:
+        return all(abs(float(values[name])) <= 50 for name in names)
+    except (KeyError, ValueError):
+        return False
+
+
 def deck(header, netlist, check_temp, check_vdd):
     sweep_runs = []
     for code in SWEEP_CODES:
@@ -153,26 +193,30 @@ def main():
     check_vdd = float(os.environ["SIGNOFF_VDD"])
 
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / "trim.sp").write_text(deck(header, netlist, check_temp, check_vdd))
 
     # ngspice reads a redirect on its own command line, so the trim runs from a script
     sweep_args = " ".join(f"--sweep {code} sweep_{code}.txt" for code in SWEEP_CODES)
     (workdir / "trim_code.sh").write_text(
         f"PYTHONPATH={ROOT} {sys.executable} -m trim.procedure {sweep_args} --raw code.raw --high {check_vdd} > trim.log 2>&1\n"
     )
-    run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=workdir, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (workdir / "trim_run.log").write_text(log)
-    if run.returncode != 0:
-        fail(f"ngspice exited with {run.returncode}, see trim_run.log")
-    for line in log.splitlines():
-        # a nodeset on a missing node is dropped with a warning, so it counts as a failure too. A
-        # transient op after a failed gmin stepping is retried in the deck, and every operating point
-        # that a figure rests on is held to vint within 50 mV of vref by the op rows.
-        if re.search(r"\berror\b|singular|timestep too small|could not be simulated"
-                     r"|nodeset on non-existent node", line, re.I):
-            fail(f"ngspice: {line.strip()}, see trim_run.log")
-
+    # Newton, gmin stepping and source stepping each fail at some corner or sample, and which of them
+    # fails moves with the matrix solver, so a run whose operating points are no solution of the channel
+    # (vint more than 50 mV from vref after the deck's own retries) is repeated with the other solver and
+    # with node damping. Every run is kept in trim_run_N.log, and the first good one gives the figures.
+    for attempt, variant in enumerate(SOLVER_VARIANTS):
+        deck_header = header if variant is None else solver_variant(header, variant, workdir / f"header_{attempt}.spice")
+        (workdir / "trim.sp").write_text(deck(deck_header, netlist, check_temp, check_vdd))
+        run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=workdir, capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (workdir / f"trim_run_{attempt}.log").write_text(log)
+        (workdir / "trim_run.log").write_text(log)
+        if run.returncode != 0:
+            fail(f"ngspice exited with {run.returncode}, see trim_run.log")
+        if operating_points_solved(figures(log)) and not log_errors(log):
+            break
+    print(f"op_solver_runs = {attempt + 1}")
+    for line in log_errors(log):
+        fail(f"ngspice: {line.strip()}, see trim_run.log")
     values = figures(log)
     needed = ["trim_temp_c", "check_temp_c", "code", "clamped", "zt_untrimmed_ohm", "zt_trimmed_ohm", "vint_err_mv",
               "vint_err_untrimmed_mv", "op_retries"]

@@ -98,7 +98,7 @@ lappend extents $top $edge
 lassign [region n x [expr {$top + 2.0}] {
     {{{xa pfet_01v8 2 2 16 x p1 p1}} {x p1} {p1}}
     {{
-        {xr1 pfet_01v8 2 2 1 lim sum vgr}
+        {xr1 pfet_01v8 2 2 2 lim sum vgr}
         {xsf_sum pfet_01v8 0.42 0.15 1 sum mid f_off}
         {xf_p pfet_01v8_lvt 2 1 1 x dn gpf}
     } {x lim dn sum mid} {vgr gpf f_off f_on} 2.0}

@@ -24,7 +24,7 @@ xmn_nt4 nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 * r1 gate. Identical units, each well on its own source, give
 * vsg(r1) = vsg(a) - vsg(b) + vsg(c) - vsg(d) + vsg(e), so r1 follows
 * i0*(1/16)*(1/56)^2 in weak inversion. Units b and d sit near moderate inversion,
-* which lowers r1's current about ninefold to 14 fA (0.5 pS) at 27 C. G0 and wz both
+* which lowers each r1 unit's current about ninefold to 14 fA (0.5 pS) at 27 C. G0 and wz both
 * come from i0, and r1 moves 4.5 times from 0 to 70 C against 20 to 60 unbiased.
 xsa p1 nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a at i0/16 per unit keeps p1 above 0.09 V at ss 1.7 V
 * returns the current that a draws from x
