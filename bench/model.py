@@ -655,8 +655,18 @@ def main():
     except KeyError as missing:
         fail(f"{missing} is not set; the bench runs under signoff")
 
+    # An open-loop block bench whose operating point ngspice did not find sits at a rail (operating_point_check).
+    # Which of Newton, gmin stepping and source stepping fails moves with the solver's settings, so such a run
+    # is repeated once with node damping. KLU is no choice here: ngspice runs no noise analysis with it.
     try:
-        run(header, netlist_path, workdir, corner, run_temp, run_vdd)
+        try:
+            run(header, netlist_path, workdir, corner, run_temp, run_vdd)
+        except BenchError as error:
+            if " sits " not in str(error):
+                raise
+            print(f"model bench: {error}; repeated with node damping", file=sys.stderr)
+            damped = TRIM_BENCH.solver_variant(header, "nodedamping", workdir / "header_damped.spice")
+            run(str(damped), netlist_path, workdir, corner, run_temp, run_vdd)
     except (BenchError, netlist.NetlistError, fit.FitError, RawError, ParameterError, SpectrumError) as error:
         fail(str(error))
 

@@ -1,0 +1,14 @@
+Operating points lost to the solver
+===================================
+
+With the settle mode in place, the clean-clone run of commit ff64238 lost the channel's operating point at ff and 27 C and 1.9 V and at ff and 70 C in the trim testbench, and at ff and 70 C in the ac, dcin and loop testbenches: Newton, gmin stepping and source stepping all failed, ngspice's transient fallback of 10 us left vint at a rail, and the deck's retries with gmin step factors 3 and 6 ended the same way. Part of the trim testbench's failures at tt and 70 C were a true state of the channel (Reset loop held off by junction leakage); the rest were the solver's.
+
+What was tried, each on the same failing runs (ac testbench at tt, 70 C and 1.9 V, nominal and eight mismatch samples, schematic, and the ac testbench at ff and 70 C with the integrator and reset loop extracted):
+
+- The KLU solver in place of Sparse found the extracted ff, 70 C point directly, but not every sample: each solver found 7 of the 9 tt points, and not the same seven. ngspice also runs no noise analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so it cannot be the solver of every testbench.
+- `option klu`, `option sparse` or `option nodedamping` given in the control section between two operating points changed nothing: the failing points failed again. Only the .option line read with the netlist chose the solver and the damping.
+- Windows around vref, vcm, vcmi, vint and the summing node, behavioural currents that carry nothing inside them, solved 3 and 4 of the 9 points, against 7 without them.
+- A dc sweep that relaxed conductances from the slow nodes to their taps from 1 uS to 1e-21 S over 51 points failed at most points and fell back on a full operating point at each, about 15 minutes a run, and still ended with vint at a rail.
+- Node damping on the .option line found the nominal point of a trial netlist (H referred to x, tt and 70 C) that neither plain solver found, and lost four of its mismatch samples.
+
+The channel's testbenches are therefore run by bench/channel_run.py, and the trim and model testbenches do the same in their own scripts: a run whose operating points are no solution of the channel (vint more than 50 mV from vref after the deck's own retries) is repeated with the header's .option line changed, first to the other solver and then with node damping. The runs are kept in run_N.log, and solver_runs (op_solver_runs in the trim testbench) prints how many were needed. A deck with a noise analysis keeps the Sparse solver and varies only the damping. The recovery testbenches, whose transients take minutes, are repeated once at most. The op rows still hold every operating point that a figure rests on to 50 mV.
