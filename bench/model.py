@@ -333,7 +333,7 @@ def reset_deck(header, netlist_path, cell, reset_ports, vdd):
             noise = f"""noise v(vint) iin {NOISE_SWEEP} 1
 {write_noise("noise_front.raw")}noise v(xreset.vh, xreset.x) iin {NOISE_SWEEP} 1
 {write_noise("noise_hamp.raw")}"""
-        runs.append(f"""{step}{TRIM_BENCH.settled_op(f"err_{tag}", prefix="")}echo "vint_err_{tag}_mv = $&err_{tag}"
+        runs.append(f"""{step}{TRIM_BENCH.settled_op(f"err_{tag}", prefix="", differentiator=False)}echo "vint_err_{tag}_mv = $&err_{tag}"
 ac {RESET_SWEEP}
 write reset_{tag}.raw v(vint) v(xreset.vh) v(xreset.x) i(vret)
 {noise}""")

@@ -38,14 +38,20 @@ def channel_subcircuit():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def settled_op(name, prefix="xdut."):
-    """op, retried with other gmin step factors while vint sits off vref.
+def settled_op(name, prefix="xdut.", differentiator=True):
+    """op, retried with other gmin step factors while it is no solution of the channel.
 
-    A failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled, and a
-    collapsed reference can leave vint beside it, so vref is held to vdd/2 as well.
+    A failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled: vint
+    off vref, a collapsed reference beside which vint may still sit, or vcm off its tap with the
+    differentiator's output away from it, which a run at ss, 0 C and 1.7 V gave with vint 0.4 mV from
+    vref and 7.9 kOhm in place of 1 MOhm. So vref and vcm are held to vdd/2 and out to vcm as well,
+    where the deck has the differentiator.
     """
     error = f"(v({prefix}vint) - v({prefix}vref))*1000"
-    retries = "".join(f"""if abs({name}) gt 50 or abs(v({prefix}vref) - v(vdd)/2) gt 0.05
+    off = f"abs(v({prefix}vref) - v(vdd)/2) gt 0.05"
+    if differentiator:
+        off += f" or abs(v({prefix}vcm) - v(vdd)/2) gt 0.05 or abs(v(out) - v({prefix}vcm)) gt 0.05"
+    retries = "".join(f"""if abs({name}) gt 50 or {off}
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor={factor}
@@ -53,8 +59,27 @@ def settled_op(name, prefix="xdut."):
   let {name} = {error}
 end
 """ for factor in (3, 6))
-    collapsed = f"if abs(v({prefix}vref) - v(vdd)/2) gt 0.05\n  let {name} = 1000\nend\n"
+    collapsed = f"if {off}\n  let {name} = 1000\nend\n"
     return f"op\nlet {name} = {error}\n{retries}{collapsed}"
+
+
+def ac_op_check(name, prefix="xdut."):
+    """Replaces name with vint - vref of the operating point that the ac analysis just run solved for itself.
+
+    An ac analysis solves its own operating point, and after a retried op it can start from another state
+    and land elsewhere: at ss, 0 C and 1.7 V the op held vint 0.4 mV from vref, and the ac that followed
+    gave 7.9 kOhm in place of 1 MOhm. With keepopinfo the ac's operating point is the plot before it.
+    """
+    off = (f"abs(v({prefix}vref) - v(vdd)/2) gt 0.05 or abs(v({prefix}vcm) - v(vdd)/2) gt 0.05"
+           f" or abs(v(out) - v({prefix}vcm)) gt 0.05")
+    return f"""setplot previous
+let {name} = (v({prefix}vint) - v({prefix}vref))*1000
+if {off}
+  let {name} = 1000
+end
+set {name} = "$&{name}"
+setplot next
+"""
 
 
 # the header's own solver first, then the other one, then each with ngspice's node damping
@@ -101,8 +126,8 @@ def deck(header, netlist, check_temp, check_vdd):
     sweep_runs = []
     for code in SWEEP_CODES:
         sweep_runs.append(f"""{alter_code(code_levels(code, TRIM_VDD))}
-{settled_op(f"err_sweep_{code}")}echo "vint_err_trim_{code}_mv = $&err_sweep_{code}"
-ac lin 9 8k 12k
+{settled_op(f"err_sweep_{code}")}ac lin 9 8k 12k
+{ac_op_check(f"err_sweep_{code}")}echo "vint_err_trim_{code}_mv = $err_sweep_{code}"
 wrdata sweep_{code}.txt v(out)
 """)
     return f"""cortia trim: production trim at {TRIM_TEMP} C and {TRIM_VDD} V, check at {check_temp} C and {check_vdd} V
@@ -114,6 +139,8 @@ wrdata sweep_{code}.txt v(out)
 * the reset loop's summing nodes sit behind TOhm, where the default gmin of 1 pS
 * across a junction would move vint by volts
 .option gmin=1e-15
+* each ac analysis keeps the operating point that it solved, which ac_op_check reads
+.option keepopinfo
 
 vdd vdd 0 {{vdd}}
 iref vdd iref 10u
@@ -157,16 +184,16 @@ option temp = {check_temp}
 {alter_code(code_levels(NOMINAL_CODE, check_vdd))}
 {settled_op("err_untrimmed")}let check_temp = (v(thermometer) - 1)*1000 + 27
 echo "check_temp_c = $&check_temp"
-echo "vint_err_untrimmed_mv = $&err_untrimmed"
 ac lin 1 10k 10k
 let zt_untrimmed = mag(v(out))
 echo "zt_untrimmed_ohm = $&zt_untrimmed"
+{ac_op_check("err_untrimmed")}echo "vint_err_untrimmed_mv = $err_untrimmed"
 
 {alter_code_from_raw()}
-{settled_op("err_check")}echo "vint_err_mv = $&err_check"
-ac lin 1 10k 10k
+{settled_op("err_check")}ac lin 1 10k 10k
 let zt_trimmed = mag(v(out))
 echo "zt_trimmed_ohm = $&zt_trimmed"
+{ac_op_check("err_check")}echo "vint_err_mv = $err_check"
 echo "op_retries = $retries"
 .endc
 .end

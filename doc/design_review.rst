@@ -55,7 +55,7 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - DR9
      - k = 1/200 as a plain capacitor ratio with R1 = 100 GOhm needs C2 = 60 pF, twice the area of the signal path.
      - low
-     - R1 near 1 TOhm or a capacitive T-network, and H's capacitors under 10 pF in all. R1 is about 2 TOhm at 27 C, C1 is 34 fF and C2 is 6.8 pF.
+     - R1 near 1 TOhm or a capacitive T-network, and H's capacitors under 10 pF in all. R1 is two units in parallel, each about 2 TOhm at 27 C (Reset loop held off by junction leakage), C1 is 34 fF and C2 is 6.8 pF.
      - The reset loop's capacitor sizes in its netlist, and the drawn cell's area, 37,348 um², in the core sign-off run named in the README (Results).
    * - DR10
      - The temperature budget was referred to 30 C and left out the trim residual, which together reach 3.3% at 70 C.
@@ -175,5 +175,5 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
    * - R5-4
      - A guarded switch still leaves a junction on the summing node, which leaks 0.21 to 0.27 pA at ff and 70 C.
      - medium
-     - Every device on the summing node is a pfet in a well on x: the switch's inner device, whose other side is parked on x outside settle, and its dummy.
-     - The op_* rows at ff and 70 C with the settle devices in place.
+     - Every device on the summing node is a pfet in a well on x: R1, whose two units share their middle diffusion on sum, and the switch's inner device, whose other side is parked on x outside settle. The junctions still carry what the offset between x and sum drives through them, which R1 must pass (Reset loop held off by junction leakage).
+     - The op_* rows at ff and 70 C, and the trim rows' mismatch samples at 0 and 70 C, with the settle devices in place.

@@ -12,3 +12,5 @@ What was tried, each on the same failing runs (ac testbench at tt, 70 C and 1.9 
 - Node damping on the .option line found the nominal point of a trial netlist (H referred to x, tt and 70 C) that neither plain solver found, and lost four of its mismatch samples.
 
 The channel's testbenches are therefore run by bench/channel_run.py, and the trim and model testbenches do the same in their own scripts: a run whose operating points are no solution of the channel (vint more than 50 mV from vref after the deck's own retries) is repeated with the header's .option line changed, first to the other solver and then with node damping. The runs are kept in run_N.log, and solver_runs (op_solver_runs in the trim testbench) prints how many were needed. A deck with a noise analysis keeps the Sparse solver and varies only the damping. The recovery testbenches, whose transients take minutes, are repeated once at most. The op rows still hold every operating point that a figure rests on to 50 mV.
+
+An ac analysis solves its own operating point, and after a retried op it starts from another state than the op did. In the trim testbench at ss, 0 C and 1.7 V (clean-clone run of commit 2557396), the op before the check held vint 0.4 mV from vref, and the ac that followed gave 7.9 kOhm in place of 1 MOhm; mismatch sample 8 at tt read 20 to 25% the same way. The trim testbench now keeps each ac analysis's own operating point (option keepopinfo) and holds that one to the same limits, with vcm at its tap and out at vcm as well; a run that fails them is repeated with the other solver, and both places then read 0.84% and 2.29% (`signoff sim signoff/cortia.toml trim --corner ss --samples 0 --at temp=0 --at vdd=1.7`, and sample 8 at tt, 70 C and 1.9 V run by hand with the same header). The other testbenches still check the op that precedes their analysis.
