@@ -98,7 +98,7 @@ if abs(v(vref) - v(vdd)/2) gt 0.05
   let vint_offset = 1000
 end
 echo "vint_err_mv = $&vint_err"
-echo "vint_offset_mv = $&vint_offset"
+set offset0 = "$&vint_offset"
 echo "op_retries = $retries"
 set supply = "$&v(vdd)"
 
@@ -185,7 +185,15 @@ end
 if abs(vint_err31) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   option gminfactor=2
   op
+  let vint_err31 = (v(vint) - v(vref))*1000
 end
+* the code 31 loop rests on this operating point too, so it counts in vint_offset_mv
+let vint_offset31 = abs(vint_err31)
+if abs(v(vref) - v(vdd)/2) gt 0.05
+  let vint_offset31 = 1000
+end
+echo "vint_err_code31_mv = $&vint_err31"
+set offset31 = "$&vint_offset31"
 alter @vinj_diff[acmag] = 1
 ac dec 20 10 1g
 let tv = -v(diff_out)/v(out)
@@ -212,5 +220,10 @@ echo "pm_diff_deg = $&pm_diff"
 echo "fc_int_mhz = $&fc_int_mhz"
 echo "fc_diff_mhz = $&fc_diff_mhz"
 echo "fc_hamp_khz = $&fc_hamp_khz"
+if $offset31 gt $offset0
+  echo "vint_offset_mv = $offset31"
+else
+  echo "vint_offset_mv = $offset0"
+end
 .endc
 .end
