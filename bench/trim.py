@@ -272,6 +272,12 @@ def main():
     print(f"op_retries = {int(number['op_retries'])}")
     print(f"code = {int(number['code'])}")
     print(f"clamped = {int(number['clamped'])}")
+    # an ac analysis at an operating point that is no solution of the channel measures nothing, so then
+    # the transimpedance and its error are not printed, and the rows that read them have no value here
+    if not operating_points_solved(values):
+        print("trim bench: no run found a solution of the channel at every operating point, so no "
+              "transimpedance is given; see trim_run_N.log", file=sys.stderr)
+        return
     print(f"zt_untrimmed_mohm = {number['zt_untrimmed_ohm'] / 1e6:.5f}")
     print(f"zt_trimmed_mohm = {number['zt_trimmed_ohm'] / 1e6:.5f}")
     print(f"err_untrimmed_signed_pct = {untrimmed:.3f}")
