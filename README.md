@@ -48,27 +48,31 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
 
 ## Results
 
-The figures below are from `bash .ci/run` on a clean clone of commit ff64238 with an empty HOME, 8 cores, whose `make signoff` ran `signoff run signoff/core.toml` and then `signoff run signoff/cortia.toml` with the integrator and the reset loop extracted from their layouts and the bias, references and differentiator cells as schematics. That run was still in its recovery testbenches when this was written, so the table holds only the rows that had finished, each the worst over the corners, temperatures and supplies that the row names. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, low), and rows that depend on temperature run at 0 and 70 C at each corner.
+The figures below are from `bash .ci/run` on a clean clone of commit 7e7fec4 with an empty HOME, 8 cores, in 55.5 minutes. Its `make signoff` ran `signoff run signoff/core.toml` and then `signoff run signoff/cortia.toml` with the integrator and the reset loop extracted from their layouts and the bias, references and differentiator cells as schematics. That run ended in SIGNOFF FAIL because the rows now listed in signoff/pending were not listed yet; every row that is not in the list was met. Two later commits change only testbenches: the stab testbench counts its code 31 operating point in vint_offset_mv (run by itself at tt, ss and ff, 0 and 70 C, all six met, ff at 70 C after three solver runs), and the trim testbench gives no transimpedance where no run found a solution, which turns the one invalid trim point below into a missing value. Each figure is the worst over the corners, temperatures and supplies that the row names. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, low), and rows that depend on temperature run at 0 and 70 C at each corner.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| change of transimpedance between 0 and 5 nA (zt_dc_input) | below 1 dB | 0.007 dB | 0.008 dB | 0.006 dB at 0 C, no operating point at 70 C |
-| -3 dB bandwidth with 2 pF source (bandwidth) | at least 1 MHz | 1.67 MHz | 1.39 MHz | 2.19 MHz at 0 C, no operating point at 70 C |
+| transimpedance error after trim, 27 C (zt_trim_27c) | at most 2% | 0.09% | 0.46% | 0.70% |
+| transimpedance error after trim, 0 and 70 C (zt_trim_span) | at most 5% | 2.39% | 2.78% | 1.87%, no valid point at 70 C and 1.9 V |
+| the same over 8 mismatch samples at tt (zt_trim_27c_mismatch, zt_trim_span_mismatch) | 2% and 5% | 0.51% and 2.86% | | |
+| change of transimpedance between 0 and 5 nA (zt_dc_input) | below 1 dB | 0.007 dB | 0.008 dB | 0.007 dB |
+| -3 dB bandwidth with 2 pF source (bandwidth) | at least 1 MHz | 1.67 MHz | 1.39 MHz | 2.02 MHz |
 | input noise at 10 kHz, 1 nA DC (input_noise) | at most 60 fA/rtHz | 41.5 | 39.9 | 44.2 |
 | phase margin of A1 (pm_integrator) | at least 45 deg | 102.8 | 107.2 | 98.7 |
-| phase margin of A2, codes 0 and 31 (pm_differentiator) | at least 45 deg | 85.6 | 76.1 | 93.0 |
-| phase margin of H's amplifier (pm_reset_amplifier) | at least 45 deg | 80.7 | 80.5 | 79.0 |
-| phase margin of the reset loop at 0 nA (pm_reset_loop_zero) | at least 45 deg | 76.5 | 75.4 | 87.5 at 0 C, false operating point at 70 C |
-| phase margin of the reset loop at 5 nA (pm_reset_loop_5na) | at least 45 deg | 88.0 | 88.2 | 89.1 at 0 C, false operating point at 70 C |
+| phase margin of A2, codes 0 and 31 (pm_differentiator) | at least 45 deg | 58.4 | 76.1 | 66.6 |
+| phase margin of H's amplifier (pm_reset_amplifier) | at least 45 deg | 81.0 | 80.4 | 79.0 |
+| phase margin of the reset loop at 0 nA (pm_reset_loop_zero) | at least 45 deg | 67.4 | 66.6 | 68.1 |
+| phase margin of the reset loop at 5 nA (pm_reset_loop_5na) | at least 45 deg | 86.4 | 84.2 | 85.8 |
 | transimpedance from a transient, code 16 (function) | 0.75 to 1.25 MOhm | 0.985 MOhm | 1.097 MOhm | 0.866 MOhm |
 | supply current (supply_current) | at most 2.4 mA | 1.27 mA | | |
-| supply rejection at 10 kHz, input-referred (psr, own) | at most 2 nA/V | 1.62 | 1.81 | 1.65 at 0 C, no operating point at 70 C |
+| supply rejection at 10 kHz, input-referred (psr, own) | at most 2 nA/V | 1.62 | 1.81 | 1.65 |
+| settle loop margin at 0 and 5 nA (pm_settle_loop_zero, _5na, own) | at least 45 deg | 66.2 and 52.3 | 70.9 and 52.3 | 61.4 and 51.1 |
 
-The trim rows are not met in that run. Most trim points land within 0.1% at 27 C and 2.7% at 0 and 70 C, but at ff, 27 C and 1.9 V, at ff, 70 C and 1.9 V, and in mismatch samples 2, 3, 4 and 7 at tt and 0 or 70 C, ngspice's gmin and source stepping fail and its transient fallback leaves vint at a rail (vint_offset_mv 850 to 1000), so the trim testbench reads an error of 35 to 100%. The same false operating points appear at ff and 70 C in the ac, dcin and loop testbenches. A trim run of the channel before the reset loop's settle mode was added, with the split bias cell, the supply rejection cure and the overload comparator in place, already showed such samples at tt and 27 C, so the cause lies in those changes and is not yet found. These rows were met before, so the run ends in SIGNOFF FAIL, and no row is moved to the pending list to hide it. The mismatch samples that converge sit up to 38 mV from vref at 70 C (trim testbench, op_trim_span), against 4 mV in the last landed run.
+At ff, 70 C and 1.9 V every run of the trim testbench found an operating point for its op command, but not for the ac analyses that follow, which solve their own: their operating point had vref 0.46 V below its tap under both solvers and with node damping (Operating points lost to the solver). That point, the model testbench at ss (its open-loop bench of A1 has no operating point at 0 C and 1.9 V) and at ff (its channel deck's operating points were no solution after 8 retries) stand in signoff/pending. A2's margin at code 31 reads 58.4 deg at tt and 70 C at a crossover of 0.39 MHz, against 85.6 deg at 0 C at 57 MHz; its operating point holds vref, vcm and out within 1 mV of each other, and the cause of the low crossover was not found.
 
-The settle mode works on the schematic (Start-up and recovery in the datasheet): after a DC step vint is back within 50 mV of vref in 0.09 to 0.15 ms at every corner, and the settle loop keeps 51 to 54 deg of margin at 5 nA and 61 to 74 deg at zero input with the reset loop drawn (settle_loop testbench at tt, ss and ff, commit ff64238, run while designing). Its open places stand in signoff/pending: the drift after release at ff and 70 C (+5 nA) and ss and 0 C (-5 nA), the power-up sequence, which in the clean-clone run above did not settle at tt either, and over's delay. The drawn core (`signoff run signoff/core.toml`, same run) passes DRC, LVS, extraction and its planted fault, with 35,115 um² for the integrator and 46,525 um² for the reset loop.
+The two repairs of this round are R1, now two units in parallel with the summing node on their shared middle diffusion (Reset loop held off by junction leakage), which removed the false state of the mismatch samples at 70 C (the samples now sit at most 30 mV from vref, against up to 45 mV and three samples at the rail before), and the testbenches' solver runs (Operating points lost to the solver). After a DC step the settle mode brings vint back within 50 mV of vref in 0.06 to 0.29 ms at every corner and temperature but four places, and after the step to +5 nA vint stays within 18 mV of vref to the end of the 6 ms testbench. The places that are still open stand in signoff/pending: the power-up sequence, which ends with vint at a rail at every corner; the step from -5 nA to 0 at ss and 0 C, where the settle loop swings as at power-up; the drift after the release at tt and 0 C (52.9 mV) and the slow return at ss and 0 C (4.85 ms) after the step to -5 nA; recovery_pos at ff and 70 C, where no solver found the operating point before the step; and over's delay, 64.6 to 74.8 us against 50. The drawn core (`signoff run signoff/core.toml`, same run) passes DRC, LVS, extraction and its planted fault, with 35,115 um² for the integrator and 46,525 um² for the reset loop.
 
-Five planted faults stand in the configurations: Rd a tenth of its length (function row), the Cd bank's MSB group with 8 cells in place of 16 (function_typical), a trim frame of seventeen or more edges that is applied (logic_bench), a cascode on the wrong fold (LVS of the drawn integrator) and the vcm bypass switch driven by settle in place of its inverse (input_noise, 63.4 fA/rtHz at ff and 70 C on a copy, schematic).
+Five planted faults stand in the configurations, and the run above caught each: Rd a tenth of its length (function row), the Cd bank's MSB group with 8 cells in place of 16 (function_typical), a trim frame of seventeen or more edges that is applied (logic_bench), a cascode on the wrong fold (LVS of the drawn integrator) and the vcm bypass switch driven by settle in place of its inverse (input_noise, 64.0 fA/rtHz at ff and 70 C on a copy).
 
 ## Sign-off
 
