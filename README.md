@@ -105,7 +105,7 @@ The error model in model/, run by bench/model.py, takes its parameters from test
 | logic | the trim interface cortia_trim, its testbench and reset test, and in logic/flow its route through the stock OpenROAD flow |
 | model | the error model of transimpedance and noise, with its trim yield |
 | layout | the Magic scripts that draw the cells, and the script that renders their pictures |
-| tests | tests of the trim procedure, the error model, the netlists, the model check, the nodeset check, the readers of the logic and flow benches and the datasheet's readers, with their inputs in tests/cases, and the planted faults in tests/faults |
+| tests | tests of the trim procedure, the error model, the netlists, the model check, the nodeset check, the channel testbenches' runner, the readers of the logic and flow benches and the datasheet's readers, with their inputs in tests/cases, and the planted faults in tests/faults |
 | crossings | the configuration of the crossing corners |
 | hostless | the configuration of the run without the host |
 | signoff | the sign-off configuration, the specification's limits and the pending list |
