@@ -7,7 +7,7 @@ xc2 sum fb sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ 6.8 pF
 * r1 is two chain units in parallel, at about a TOhm, drawn as one device of two fingers with sum
 * on the shared middle diffusion. Its well sits on x, a low-impedance copy of vref, so that the
 * junctions on sum carry only what the offset between x and sum drives through their conductance,
-* which at 70 C is several times r1's own. That current must pass r1, which toward the lower rail
+* which at 70 C is of the order of r1's own. That current must pass r1, which toward the lower rail
 * carries at most about ut/r1: with one unit and sum on an end diffusion, whose trench edge leaks
 * most, a few millivolts of offset at tt and 70 C left no operating point in range, and vint sat at
 * the lower rail (Reset loop held off by junction leakage). Two units double what r1 can carry, and
