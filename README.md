@@ -48,7 +48,7 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
 
 ## Results
 
-The figures below are from `bash .ci/run` on a clean clone of commit 7e7fec4 with an empty HOME, 8 cores, in 55.5 minutes. Its `make signoff` ran `signoff run signoff/core.toml` and then `signoff run signoff/cortia.toml` with the integrator and the reset loop extracted from their layouts and the bias, references and differentiator cells as schematics. That run ended in SIGNOFF FAIL because the rows now listed in signoff/pending were not listed yet; every row that is not in the list was met. Two later commits change only testbenches: the stab testbench counts its code 31 operating point in vint_offset_mv (run by itself at tt, ss and ff, 0 and 70 C, all six met, ff at 70 C after three solver runs), and the trim testbench gives no transimpedance where no run found a solution, which turns the one invalid trim point below into a missing value. Each figure is the worst over the corners, temperatures and supplies that the row names. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, low), and rows that depend on temperature run at 0 and 70 C at each corner.
+The figures below are from `bash .ci/run` on a clean clone of commit 7e7fec4 with an empty HOME, 8 cores, in 55.5 minutes. Its `make signoff` ran `signoff run signoff/core.toml` and then `signoff run signoff/cortia.toml` with the integrator and the reset loop extracted from their layouts and the bias, references and differentiator cells as schematics. That run ended in SIGNOFF FAIL because the rows now listed in signoff/pending were not listed yet; every row that is not in the list was met. The later commits change only testbenches, tests, documents and a comment. Of the testbenches, the stab testbench counts its code 31 operating point in vint_offset_mv (run by itself at tt, ss and ff, 0 and 70 C, all six met, ff at 70 C after three solver runs), and the trim testbench gives no transimpedance where no run found a solution, which turns the one invalid trim point below into a missing value. Each figure is the worst over the corners, temperatures and supplies that the row names. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, low), and rows that depend on temperature run at 0 and 70 C at each corner.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
