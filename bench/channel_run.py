@@ -26,7 +26,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("bias", "references", "integrator", "reset_loop", "differentiator")
-VARIANTS = (None, "other", "nodedamping", "other nodedamping")
+# the header's own solver first, then the other one, then each with ngspice's node damping
+SOLVER_VARIANTS = (None, "other", "nodedamping", "other nodedamping")
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -76,7 +77,8 @@ def body(deck):
     return title, kept
 
 
-def variant_header(header, variant, path):
+def solver_variant(header, variant, path):
+    """A copy of the corner's header whose .option line names the other matrix solver, node damping, or both."""
     lines = Path(header).read_text().splitlines()
     for i, line in enumerate(lines):
         if line.lower().startswith(".option"):
@@ -88,7 +90,7 @@ def variant_header(header, variant, path):
             lines[i] = " ".join(words)
             break
     else:
-        fail(f"no .option line in {header}")
+        raise ValueError(f"no .option line in {header}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -102,7 +104,7 @@ def solved(log):
 def main():
     if len(sys.argv) not in (2, 3):
         fail("usage: channel_run.py DECK [RUNS]")
-    runs = int(sys.argv[2]) if len(sys.argv) == 3 else len(VARIANTS)
+    runs = int(sys.argv[2]) if len(sys.argv) == 3 else len(SOLVER_VARIANTS)
     deck = ROOT / sys.argv[1]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     workdir, temp = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"])
@@ -113,9 +115,12 @@ def main():
     (workdir / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
     # ngspice has no noise analysis with the KLU solver
-    variants = [v for v in VARIANTS if v is None or "other" not in v.split()] if NOISE.search("\n".join(rest)) else VARIANTS
+    variants = [v for v in SOLVER_VARIANTS if v is None or "other" not in v.split()] if NOISE.search("\n".join(rest)) else SOLVER_VARIANTS
     for attempt, variant in enumerate(variants[:runs]):
-        used = header if variant is None else variant_header(header, variant, workdir / f"header_{attempt}.spice")
+        try:
+            used = header if variant is None else solver_variant(header, variant, workdir / f"header_{attempt}.spice")
+        except ValueError as error:
+            fail(str(error))
         # the corner's supply is set last, so that it wins over a default in the deck
         text = "\n".join([title, f".include {used}", f".include {netlist}", *rest, f".param vdd={vdd[1]}", ".end", ""])
         (workdir / "run.sp").write_text(text)

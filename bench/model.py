@@ -665,7 +665,10 @@ def main():
             if " sits " not in str(error):
                 raise
             print(f"model bench: {error}; repeated with node damping", file=sys.stderr)
-            damped = TRIM_BENCH.solver_variant(header, "nodedamping", workdir / "header_damped.spice")
+            try:
+                damped = TRIM_BENCH.solver_variant(header, "nodedamping", workdir / "header_damped.spice")
+            except ValueError as missing:
+                raise BenchError(str(missing)) from None
             run(str(damped), netlist_path, workdir, corner, run_temp, run_vdd)
     except (BenchError, netlist.NetlistError, fit.FitError, RawError, ParameterError, SpectrumError) as error:
         fail(str(error))

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Production trim of one channel, then its check at this run's corner, in one ngspice run."""
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -38,6 +39,15 @@ def channel_subcircuit():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
+def off_its_levels(prefix, differentiator):
+    """The control-language test of a reference off its tap, or, where the deck has the differentiator,
+    of vcm off its tap or out off vcm."""
+    off = f"abs(v({prefix}vref) - v(vdd)/2) gt 0.05"
+    if differentiator:
+        off += f" or abs(v({prefix}vcm) - v(vdd)/2) gt 0.05 or abs(v(out) - v({prefix}vcm)) gt 0.05"
+    return off
+
+
 def settled_op(name, prefix="xdut.", differentiator=True):
     """op, retried with other gmin step factors while it is no solution of the channel.
 
@@ -48,9 +58,7 @@ def settled_op(name, prefix="xdut.", differentiator=True):
     where the deck has the differentiator.
     """
     error = f"(v({prefix}vint) - v({prefix}vref))*1000"
-    off = f"abs(v({prefix}vref) - v(vdd)/2) gt 0.05"
-    if differentiator:
-        off += f" or abs(v({prefix}vcm) - v(vdd)/2) gt 0.05 or abs(v(out) - v({prefix}vcm)) gt 0.05"
+    off = off_its_levels(prefix, differentiator)
     retries = "".join(f"""if abs({name}) gt 50 or {off}
   let retried = $retries + 1
   set retries = "$&retried"
@@ -70,8 +78,7 @@ def ac_op_check(name, prefix="xdut."):
     and land elsewhere: at ss, 0 C and 1.7 V the op held vint 0.4 mV from vref, and the ac that followed
     gave 7.9 kOhm in place of 1 MOhm. With keepopinfo the ac's operating point is the plot before it.
     """
-    off = (f"abs(v({prefix}vref) - v(vdd)/2) gt 0.05 or abs(v({prefix}vcm) - v(vdd)/2) gt 0.05"
-           f" or abs(v(out) - v({prefix}vcm)) gt 0.05")
+    off = off_its_levels(prefix, differentiator=True)
     return f"""setplot previous
 let {name} = (v({prefix}vint) - v({prefix}vref))*1000
 if {off}
@@ -82,26 +89,12 @@ setplot next
 """
 
 
-# the header's own solver first, then the other one, then each with ngspice's node damping
-SOLVER_VARIANTS = (None, "other", "nodedamping", "other nodedamping")
-
-
-def solver_variant(header, variant, path):
-    """A copy of the corner's header whose .option line names the other matrix solver, node damping, or both."""
-    lines = Path(header).read_text().splitlines()
-    for i, line in enumerate(lines):
-        if line.lower().startswith(".option"):
-            words = line.split()
-            if "other" in variant.split():
-                words = ["sparse" if w == "klu" else w for w in words] if "klu" in words else words + ["klu"]
-            if "nodedamping" in variant.split():
-                words.append("nodedamping")
-            lines[i] = " ".join(words)
-            break
-    else:
-        fail(f"no .option line in {header}")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+# the solver variants of a run, shared with the runner of the channel's decks, which is loaded by path
+# because bench/ is not a package
+_spec = importlib.util.spec_from_file_location("channel_run", ROOT / "bench" / "channel_run.py")
+CHANNEL_RUN = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(CHANNEL_RUN)
+SOLVER_VARIANTS, solver_variant = CHANNEL_RUN.SOLVER_VARIANTS, CHANNEL_RUN.solver_variant
 
 
 def log_errors(log):
@@ -231,7 +224,10 @@ def main():
     # (vint more than 50 mV from vref after the deck's own retries) is repeated with the other solver and
     # with node damping. Every run is kept in trim_run_N.log, and the first good one gives the figures.
     for attempt, variant in enumerate(SOLVER_VARIANTS):
-        deck_header = header if variant is None else solver_variant(header, variant, workdir / f"header_{attempt}.spice")
+        try:
+            deck_header = header if variant is None else solver_variant(header, variant, workdir / f"header_{attempt}.spice")
+        except ValueError as error:
+            fail(str(error))
         (workdir / "trim.sp").write_text(deck(deck_header, netlist, check_temp, check_vdd))
         run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=workdir, capture_output=True, text=True)
         log = run.stdout + run.stderr

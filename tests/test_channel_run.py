@@ -16,19 +16,19 @@ def option_line(path):
 
 
 def test_other_solver_is_klu_on_a_sparse_header(tmp_path):
-    made = channel_run.variant_header(CASES / "channel_run_header.spice", "other", tmp_path / "h.spice")
+    made = channel_run.solver_variant(CASES / "channel_run_header.spice", "other", tmp_path / "h.spice")
     assert option_line(made).split() == [".option", "seed=3", "gmin=1e-15", "gminfactor=4", "klu"]
 
 
 def test_other_solver_of_klu_is_sparse(tmp_path):
     klu = tmp_path / "klu.spice"
     klu.write_text((CASES / "channel_run_header.spice").read_text().replace("seed=3 ", "seed=3 klu "))
-    made = channel_run.variant_header(klu, "other nodedamping", tmp_path / "h.spice")
+    made = channel_run.solver_variant(klu, "other nodedamping", tmp_path / "h.spice")
     assert option_line(made).split() == [".option", "seed=3", "sparse", "gmin=1e-15", "gminfactor=4", "nodedamping"]
 
 
 def test_variant_keeps_the_rest_of_the_header(tmp_path):
-    made = channel_run.variant_header(CASES / "channel_run_header.spice", "nodedamping", tmp_path / "h.spice")
+    made = channel_run.solver_variant(CASES / "channel_run_header.spice", "nodedamping", tmp_path / "h.spice")
     kept = [line for line in made.read_text().splitlines() if not line.startswith(".option")]
     given = [line for line in (CASES / "channel_run_header.spice").read_text().splitlines() if not line.startswith(".option")]
     assert kept == given
