@@ -101,17 +101,15 @@ def solved(log):
     return bool(offsets) and max(offsets) <= 50
 
 
-def main():
-    if len(sys.argv) not in (2, 3):
-        fail("usage: channel_run.py DECK [RUNS]")
-    runs = int(sys.argv[2]) if len(sys.argv) == 3 else len(SOLVER_VARIANTS)
-    deck = ROOT / sys.argv[1]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    workdir, temp = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"])
+def run(deck, runs, netlist, workdir):
+    """The deck's runs in WORKDIR, as many as it takes to solve its operating points, within RUNS, and
+    the figures of the one kept, with the count of runs first."""
+    header, temp = os.environ["SIGNOFF_HEADER"], float(os.environ["SIGNOFF_TEMP"])
     title, rest = body(deck)
     vdd = re.search(r"(?m)^\.param vdd=(\S+)", Path(header).read_text())
     if not vdd:
         fail(f"no .param vdd in {header}")
+    workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
     # ngspice has no noise analysis with the KLU solver
@@ -124,27 +122,32 @@ def main():
         # the corner's supply is set last, so that it wins over a default in the deck
         text = "\n".join([title, f".include {used}", f".include {netlist}", *rest, f".param vdd={vdd[1]}", ".end", ""])
         (workdir / "run.sp").write_text(text)
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True)
-        log = run.stdout + run.stderr
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True)
+        log = result.stdout + result.stderr
         (workdir / f"run_{attempt}.log").write_text(log)
         (workdir / "run.log").write_text(log)
-        if run.returncode != 0:
-            fail(f"ngspice exited with {run.returncode}, see run.log")
+        if result.returncode != 0:
+            fail(f"ngspice exited with {result.returncode}, see {workdir / 'run.log'}")
         if solved(log):
             break
 
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if errors:
-        fail(f"ngspice: {errors[0]}, see run.log")
+        fail(f"ngspice: {errors[0]}, see {workdir / 'run.log'}")
     temperatures = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if not temperatures:
         fail("the deck ran no analysis")
     if any(abs(t - temp) > 0.01 for t in temperatures):
         fail(f"the deck ran at {sorted(temperatures)} C, not {temp:g} C")
-    print(f"solver_runs = {attempt + 1}")
-    for line in log.splitlines():
-        if VALUE.match(line):
-            print(line.strip())
+    return [f"solver_runs = {attempt + 1}"] + [line.strip() for line in log.splitlines() if VALUE.match(line)]
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        fail("usage: channel_run.py DECK [RUNS]")
+    runs = int(sys.argv[2]) if len(sys.argv) == 3 else len(SOLVER_VARIANTS)
+    for line in run(ROOT / sys.argv[1], runs, os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])):
+        print(line)
 
 
 if __name__ == "__main__":
