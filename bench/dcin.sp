@@ -48,6 +48,20 @@ if abs(err_zero) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   op
   let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
 end
+if abs(err_zero) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(err_zero) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
+  op
+  let err_zero = (v(xdut.vint) - v(xdut.vref))*1000
+end
 * a collapsed reference is no operating point, whatever vint reads against it
 if abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   let err_zero = 1000
@@ -75,6 +89,20 @@ if abs(err_pos) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   op
   let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
 end
+if abs(err_pos) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(err_pos) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
+  op
+  let err_pos = (v(xdut.vint) - v(xdut.vref))*1000
+end
 * a collapsed reference is no operating point, whatever vint reads against it
 if abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   let err_pos = 1000
@@ -99,6 +127,20 @@ if abs(err_neg) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
+  op
+  let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(err_neg) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(err_neg) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
   op
   let err_neg = (v(xdut.vint) - v(xdut.vref))*1000
 end

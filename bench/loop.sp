@@ -41,7 +41,8 @@ cw3 out 0 20f
 
 .control
 * a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
-* so the stepping is retried with other step factors when vint is found off vref. vref itself
+* so the stepping is retried with other step factors when vint is found off vref, the finer
+* ones last, which at ff and 70 C were the only ones to find the zero-input point. vref itself
 * is checked against vdd/2 too, because a collapsed reference can leave vint beside it.
 set retries = 0
 
@@ -60,6 +61,20 @@ if abs(err_zero) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
+  op
+  let err_zero = (v(vint) - v(vref))*1000
+end
+if abs(err_zero) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let err_zero = (v(vint) - v(vref))*1000
+end
+if abs(err_zero) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
   op
   let err_zero = (v(vint) - v(vref))*1000
 end
@@ -105,6 +120,20 @@ if abs(err_pos) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   op
   let err_pos = (v(vint) - v(vref))*1000
 end
+if abs(err_pos) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let err_pos = (v(vint) - v(vref))*1000
+end
+if abs(err_pos) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
+  op
+  let err_pos = (v(vint) - v(vref))*1000
+end
 * a collapsed reference is no operating point, whatever vint reads against it
 if abs(v(vref) - v(vdd)/2) gt 0.05
   let err_pos = 1000
@@ -144,6 +173,20 @@ if abs(err_neg) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
+  op
+  let err_neg = (v(vint) - v(vref))*1000
+end
+if abs(err_neg) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let err_neg = (v(vint) - v(vref))*1000
+end
+if abs(err_neg) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
   op
   let err_neg = (v(vint) - v(vref))*1000
 end

@@ -42,6 +42,18 @@ if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   op
   let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
 end
+if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  set retries = 3
+  option gminfactor=1.5
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  set retries = 4
+  option gminfactor=1.2
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
 let vint_offset = abs(vint_err)
 * a collapsed reference is no operating point, whatever vint reads against it
 if abs(v(xdut.vref) - v(vdd)/2) gt 0.05

@@ -53,6 +53,20 @@ if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
   op
   let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
 end
+if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
+if abs(vint_err) gt 50 or abs(v(xdut.vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
+  op
+  let vint_err = (v(xdut.vint) - v(xdut.vref))*1000
+end
 let vint_offset = abs(vint_err)
 * a collapsed reference is no operating point, whatever vint reads against it
 if abs(v(xdut.vref) - v(vdd)/2) gt 0.05

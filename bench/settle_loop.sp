@@ -62,6 +62,20 @@ if abs(err_zero) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   op
   let err_zero = (v(vint) - v(vref))*1000
 end
+if abs(err_zero) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let err_zero = (v(vint) - v(vref))*1000
+end
+if abs(err_zero) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
+  op
+  let err_zero = (v(vint) - v(vref))*1000
+end
 * a collapsed reference is no operating point, whatever vint reads against it
 if abs(v(vref) - v(vdd)/2) gt 0.05
   let err_zero = 1000
@@ -104,6 +118,20 @@ if abs(err_pos) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   op
   let err_pos = (v(vint) - v(vref))*1000
 end
+if abs(err_pos) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let err_pos = (v(vint) - v(vref))*1000
+end
+if abs(err_pos) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
+  op
+  let err_pos = (v(vint) - v(vref))*1000
+end
 * a collapsed reference is no operating point, whatever vint reads against it
 if abs(v(vref) - v(vdd)/2) gt 0.05
   let err_pos = 1000
@@ -143,6 +171,20 @@ if abs(err_neg) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
   let retried = $retries + 1
   set retries = "$&retried"
   option gminfactor=6
+  op
+  let err_neg = (v(vint) - v(vref))*1000
+end
+if abs(err_neg) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.5
+  op
+  let err_neg = (v(vint) - v(vref))*1000
+end
+if abs(err_neg) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
+  let retried = $retries + 1
+  set retries = "$&retried"
+  option gminfactor=1.2
   op
   let err_neg = (v(vint) - v(vref))*1000
 end

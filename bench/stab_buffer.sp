@@ -47,6 +47,7 @@ let pm = vector(3)
 let fc = vector(3)
 let peak = vector(3)
 let offset = vector(3)
+let error = vector(3)
 let side = 0
 set retries = 0
 foreach dc 0 1 -1
@@ -54,10 +55,11 @@ foreach dc 0 1 -1
   reset
 
   * a failed gmin stepping ends in ngspice's transient op, which leaves the slow nodes unsettled,
-  * so the stepping is retried with other step factors when vint is found off vref or vref off vdd/2
+  * so the stepping is retried with other step factors when vint is found off vref or vref off
+  * vdd/2, the finer ones last, which at ff and 70 C were the only ones to find the zero-input point
   op
   let err = (v(vint) - v(vref))*1000
-  foreach factor 3 6
+  foreach factor 3 6 1.5 1.2
     if abs(err) gt 50 or abs(v(vref) - v(vdd)/2) gt 0.05
       let retried = $retries + 1
       set retries = "$&retried"
@@ -66,6 +68,7 @@ foreach dc 0 1 -1
       let err = (v(vint) - v(vref))*1000
     end
   end
+  let error[side] = err
   let offset[side] = abs(err)
   if abs(v(vref) - v(vdd)/2) gt 0.05
     let offset[side] = 1000
@@ -96,6 +99,12 @@ end
 
 let offset_worst = max(max(offset[0], offset[1]), offset[2])
 echo "buffer_op_retries = $retries"
+let value = error[0]
+echo "buffer_vint_err_mv = $&value"
+let value = error[1]
+echo "buffer_vint_err_pos_mv = $&value"
+let value = error[2]
+echo "buffer_vint_err_neg_mv = $&value"
 let value = peak[0]
 echo "buffer_peak_gain = $&value"
 let value = peak[1]

@@ -66,7 +66,7 @@ def settled_op(name, prefix="xdut.", differentiator=True):
   op
   let {name} = {error}
 end
-""" for factor in (3, 6))
+""" for factor in (3, 6, 1.5, 1.2))
     collapsed = f"if {off}\n  let {name} = 1000\nend\n"
     return f"op\nlet {name} = {error}\n{retries}{collapsed}"
 

@@ -210,8 +210,25 @@ stack $rz_x [expr {$y+20.0}]
 rect metal4 [expr {$rz_x-0.3}] [expr {$y+19.5}] [expr {$cap_x+1.0}] [expr {$y+20.5}]
 set y [mim xcc 22.4 $cap_x $y "" ho]
 
-# the buffer's capacitor
-set y [mim xcb 22.4 $cap_x $y vb vss]
+# the buffer's capacitor, and right of it the bypasses of its level-shift
+# diodes. Their top plates take gnf and gpf on metal4 from above the row, over
+# cb's vss wire, and their bottom plates take vb from below it.
+set row_y $y
+set y [mim xcb 22.4 $cap_x $row_y vb vss]
+set above [expr {$row_y + 22.4 + 1.4}]
+set left [expr {$cap_x + 22.4 + 1.86 + 1.2}]
+foreach {name top level} {xcl_n gnf 1.4 xcl_p gpf 2.8} {
+    generate $name $left $row_y cap_mim_m3_1 w 15.84 l 15.84 ccov +20
+    set track [expr {$above + $level}]
+    rect metal4 [expr {$left+0.5}] [expr {$row_y+7.92}] [expr {$left+1.5}] [expr {$track+0.5}]
+    route $top $track [expr {$left+1.5}]
+    set strip [expr {$left+15.84+1.34}]
+    rect metal4 $strip [expr {$row_y-1.5}] [expr {$strip+0.52}] [expr {$row_y+1.0}]
+    set right [expr {$left+15.84+1.86}]
+    set left [expr {$right+1.2}]
+}
+route vb [expr {$row_y-1.0}] $right
+set y [expr {$above + 2.8 + 2.5}]
 
 # the averager's mos capacitor in a tap ring of its own above cb. Its row is
 # drawn with the trunks hidden, so that its tracks stay inside the ring, and

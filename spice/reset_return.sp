@@ -40,6 +40,10 @@ xs_top gnf pt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 xd_n gnf gnf vb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as xf_n
 xd_p gpf gpf vb vb sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same size as xf_p
 xs_bot gpf nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the diodes carry only the stack current, so at zero input the poles of gnf and gpf would sit
+* with the followers' pole at x near the buffer's crossover. Each level shift is held at ac.
+xcl_n gnf vb sky130_fd_pr__cap_mim_m3_1 w=15.84 l=15.84 $ 0.5 pF
+xcl_p gpf vb sky130_fd_pr__cap_mim_m3_1 w=15.84 l=15.84 $ 0.5 pF
 xf_n dp gnf x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ class-ab follower, 5.8 nA standing
 xf_p dn gpf x x sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ class-ab follower, 5.8 nA standing
 
