@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with the kit's model parameters. A second review of the plan later added the cases R2-1 to R2-3, a rerun of the first channel the cases RV-1 to RV-4, a review of the corner, recovery and layout plan the cases R3-1 to R3-5, a review of the landed channel the cases R4-1 to R4-8, and a review of the settle plan the cases R5-1, R5-2 and R5-4. The cases R4-9 to R4-12 belong to the drawn channel and R5-3 and R5-5 to the four-channel array, and are not listed until those are built. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. A covering test that is not built yet is marked so, and its item stands in signoff/pending.
+The plan of the channel was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with the kit's model parameters. A second review of the plan later added the cases R2-1 to R2-3, a rerun of the first channel the cases RV-1 to RV-4, a review of the corner, recovery and layout plan the cases R3-1 to R3-5, a review of the landed channel the cases R4-1 to R4-8, a review of the settle plan the cases R5-1, R5-2 and R5-4, and a review of the drawn reset loop the case R6-1. The cases R4-9 to R4-12 belong to the drawn channel and R5-3 and R5-5 to the four-channel array, and are not listed until those are built. The table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. A covering test that is not built yet is marked so, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The plan of the channel was reviewed before any circuit was designed, by reviewe
      - medium
      - Every device on the summing node is a pfet in a well on x: R1, whose two units share their middle diffusion on sum, and the switch's inner device, whose other side is parked on x outside settle. The junctions still carry what the offset between x and sum drives through them, which R1 must pass (Reset loop held off by junction leakage).
      - The op_* rows at ff and 70 C, and the trim rows' mismatch samples at 0 and 70 C, with the settle devices in place.
+   * - R6-1
+     - On the drawn reset loop the buffer holding x has 34 to 41 deg at zero input, with the poles of x, gnf and gpf near its crossover.
+     - medium
+     - 0.5 pF across each level-shift diode.
+     - Rows pm_return_buffer and pm_settle_loop_5na.

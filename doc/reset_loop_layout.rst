@@ -1,12 +1,12 @@
 Reset loop layout
 =================
 
-The reset_loop cell holds H(s) (h_amp and h_net), the bias of the pseudo-resistors (reset_bias), the averager that feeds R1 with the mean of vint, the three devices that set the clamp level of R1's input, the return path (reset_return), which contains the transdiodes, the buffer that holds x at vref, the class-AB followers and the 24:1 reducer, and the settle mode. The settle mode consists of its control logic (settle_control), the switches that move H's output (ho) from C2's far plate (vh) to the summing node (settle_switch), the driver that sets vh while settle is asserted (settle_driver), and the two devices that tie vavg to vint in settle. The cell is drawn by a Magic script from the PDK's device generators with the row, tap and trunk procedures that the integrator uses (layout/common.tcl), and is built with ``make layout``. It is 172.2 um wide and 270.2 um high (46,525 um²). Its five MIM capacitors take 5,383 um², and C2 alone takes 3,364 um². The averager's MOS capacitor has 500 um² of gate in an island of 54.8 um by 14.0 um.
+The reset_loop cell holds H(s) (h_amp and h_net), the bias of the pseudo-resistors (reset_bias), the averager that feeds R1 with the mean of vint, the three devices that set the clamp level of R1's input, the return path (reset_return), which contains the transdiodes, the buffer that holds x at vref, the class-AB followers and the 24:1 reducer, and the settle mode. The settle mode consists of its control logic (settle_control), the switches that move H's output (ho) from C2's far plate (vh) to the summing node (settle_switch), the driver that sets vh while settle is asserted (settle_driver), and the two devices that tie vavg to vint in settle. The cell is drawn by a Magic script from the PDK's device generators with the row, tap and trunk procedures that the integrator uses (layout/common.tcl), and is built with ``make layout``. It is 172.2 um wide and 273.1 um high (47,007 um²). Its seven MIM capacitors take 5,885 um², and C2 alone takes 3,364 um². The averager's MOS capacitor has 500 um² of gate in an island of 54.8 um by 14.0 um.
 
 .. figure:: reset_loop_layout.png
    :width: 100%
 
-   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit 634d413. The NMOS rows are at the bottom and the PMOS rows on vdd above them. Above these are the well on x, the averager's and the clamp's NMOS region and their PMOS row on vdd, then the small wells on htail, p2, p4 and vb, with C1 at the top left. C2 is at the lower right, with Cc, Rz, Cb, the averager's MOS capacitor and the driver's feedback capacitor above it. The settle island with its own channel is at the upper right. The cell's metal3 trunks run up the left edge.
+   The drawn layout (not extracted), rendered by ``make picture`` from the layout of commit 2499233. The NMOS rows are at the bottom and the PMOS rows on vdd above them. Above these are the well on x, the averager's and the clamp's NMOS region and their PMOS row on vdd, then the small wells on htail, p2, p4 and vb, with C1 at the top left. C2 is at the lower right, with Cc, Rz, Cb, the averager's MOS capacitor and the driver's feedback capacitor above it, and the two bypasses of the buffer's level shift (xcl_n, xcl_p) right of Cb. The settle island with its own channel is at the upper right. The cell's metal3 trunks run up the left edge.
 
 Placement
 ---------
@@ -78,7 +78,7 @@ Wiring
 
 Each row carries one metal2 track for every net that it uses, and the tracks end on vertical metal3 trunks, one for each net, in a channel along the left edge, as in the integrator. A row whose tracks need more height than its devices grows downwards, and its stripes are extended on metal1 to the lowest track. Nets local to one row (the buffer's tail, the averager's tail, the inner nodes of the control logic's NAND and NOR gates) have no trunk. Two local nets span two rows, lim and vavg_mirror, and each is joined by a metal3 jumper near the right end of the shorter row, with a via2 on each of its tracks. The jumper of vavg_mirror also joins the gate track of the averager's PMOS diode to its drain track. The trunk of sum lies between those of vss and vref, and C1 sits next to the trunks, so that little capacitance from vint reaches sum (see below). H's output device and output source, and Cc's bottom plate, are on ho, which has its own trunk.
 
-Every capacitor plate reaches its trunk on metal4. The schematic's C2 of 58 um square is larger than the generator draws (30 um at most), so it is drawn as a 2 by 2 array of 29 um units of exactly its area. The generator joins the plates only within a column of the array, so a metal4 bar over the array joins the top plates and one under it joins the bottom plates. Rz (res_high_po, w = 0.35 um, l = 20 um) stands left of Cc and drives Cc's top plate (cz) directly.
+Every capacitor plate reaches its trunk on metal4. The schematic's C2 of 58 um square is larger than the generator draws (30 um at most), so it is drawn as a 2 by 2 array of 29 um units of exactly its area. The generator joins the plates only within a column of the array, so a metal4 bar over the array joins the top plates and one under it joins the bottom plates. Rz (res_high_po, w = 0.35 um, l = 20 um) stands left of Cc and drives Cc's top plate (cz) directly. The bypasses xcl_n and xcl_p stand in Cb's row, so their top plates take gnf and gpf on metal4 wires that run above the row and drop onto each plate's contact strip, and their bottom plates take vb on one wire under the row.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ The idle bench's mean of vint - vref over the 14 nA tone is 4.37 mV at 0 C and -
 Extraction of H's capacitors
 ----------------------------
 
-Magic's extraction adds 305 fF between sum and vh, which is 4.5% of C2 and the same term beside the device that the integrator's Ci shows (Integrator layout, section Extraction of Ci). C1, Cc and Cb are contacted over a strip of 20% of their width, as Ci is, which leaves 1.8 fF between sum and vint beside C1 on the extracted cell of commit 634d413 (36 fF in the kit's model). C2's four units keep the full contact, because their top plates are joined through it. The drawn C2 is 0.6% larger than the schematic's one device, because four units have twice its perimeter, so H's gain k = C1/C2 is about 5% low on the extracted cell. The driver's feedback capacitor keeps the full contact for the same reason, and the extraction adds 96 fF between fb and vh beside it, 4.8% of its 2 pF.
+Magic's extraction adds 305 fF between sum and vh, which is 4.5% of C2 and the same term beside the device that the integrator's Ci shows (Integrator layout, section Extraction of Ci). C1, Cc, Cb, xcl_n and xcl_p are contacted over a strip of 20% of their width, as Ci is, which leaves 1.8 fF between sum and vint beside C1 on the extracted cell of commit 634d413 (36 fF in the kit's model). C2's four units keep the full contact, because their top plates are joined through it. The drawn C2 is 0.6% larger than the schematic's one device, because four units have twice its perimeter, so H's gain k = C1/C2 is about 5% low on the extracted cell. The driver's feedback capacitor keeps the full contact for the same reason, and the extraction adds 96 fF between fb and vh beside it, 4.8% of its 2 pF.
 
 Rz is extracted as res_high_po_0p35, the kit's model for that width, in place of the schematic's res_high_po at w = 0.35 um.
 
