@@ -74,7 +74,7 @@ Ports
    * - over
      - output
      - vss or vdd
-     - high while iin is more than about 40 mV from vcmi, that is while A1 has left its range
+     - high while A1 has left its range, with iin away from vcmi (see Start-up and recovery for its trip points and the corner where it does not rise)
    * - vdd, vss
      - supply
      - 1.7 to 1.9 V
@@ -155,7 +155,7 @@ The host must keep this rule:
 #. After power-up and the release of rst_n, keep settle high for 0.5 ms after the supply and reference current have come up, then clear it.
 #. On a rising edge of over, ramp the channel's excitation off, set settle for 0.5 ms, hold off for a further 1 ms, and then ramp the excitation on. Edges of over during the pulse and the hold-off are ignored.
 
-over rises when iin leaves vcmi by about 40 mV. A1 holds iin there until vint is within about 0.1 V of a rail, so over rises 62 to 64 us after vint leaves its 0.45 V swing at a 5 nA step, and 39 to 41 us at a 10 nA step. It draws 2.5 to 2.9 uA (overload testbench, schematic).
+over rises when iin leaves vcmi by about 40 mV at the tt, ss and ff corners (overload testbench, schematic). At the fs corner (fast NMOS, slow PMOS) at 70 C and 1.9 V a run outside CI found that it does not rise when iin falls below vcmi, so a negative overload is not reported there, and the channel returns only through R1. A1 holds iin until vint is within about 0.1 V of a rail, so over rises 62 to 64 us after vint leaves its 0.45 V swing at a 5 nA step, and 39 to 41 us at a 10 nA step. It draws 2.5 to 2.9 uA (overload testbench, schematic).
 
 On the schematic of every cell (recovery testbenches at tt, ss and ff, 0 and 70 C, on commit 2096a6a, before the summing node's switch lost its dummy and the driver's feedback pair was widened), vint was back within 50 mV of vref 0.09 to 0.15 ms after each DC step, and after the steps it stayed there to the end of the 6 ms testbench at every place but two: at ff and 70 C after the step to +5 nA and at ss and 0 C after the step to -5 nA, vint drifted after the release to 54 to 57 mV from vref, because the release leaves vh a few tenths of a millivolt from the value that carries the input, which only R1 removes, in seconds. After power-up the settle loop did not settle within the host's 0.5 ms at ss and at ff and 0 C (Settle loop disturbed during power-up at ss in the design notes). With the reset loop drawn and R1 of two units (clean-clone run of commit 7e7fec4, plot above), the step to +5 nA settled in 0.06 to 0.15 ms and stayed within 18 mV of vref, and the step from -5 nA to 0 in 0.14 to 0.16 ms, except at ss and 0 C, where the settle loop swung through the pulse as at power-up and vint went to the rail at the release; after power-up vint went to a rail at the release at every corner. The figures of that run are in the README (Results), and the open places in the pending list.
 

@@ -40,6 +40,10 @@ class Sources:
                 raise RunError(f"values.csv has {row.name} at {value.place.text}, but {folder} is missing")
             self.known[folder] = runs.run_source(folder, self.cells, value.netlist)
         label = self.known[folder]
+        if row.figure in runs.ON_SCHEMATIC_COPIES:
+            return "schematic"
+        if row.figure in runs.PARTLY_ON_COPIES:
+            return f"{label}, and schematic copies of sub-blocks"
         return f"model and {label}" if row.bench == "model" else label
 
 

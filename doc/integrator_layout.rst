@@ -69,7 +69,7 @@ The comparator's iin leaves the top plate's wire just left of Ci, runs under Ci 
      - bias current sunk by A1's xmn_ref, which the comparator's xmn_ref mirrors
    * - over
      - metal3 trunk
-     - overload flag, high while iin is away from vcmi by more than about 40 mV
+     - overload flag, high while iin is away from vcmi (datasheet, Start-up and recovery, for its trip points and the corner where it does not rise)
    * - vdd
      - metal3 trunk
      - supply, also the n-wells of the PMOS row and of the comparator's PMOS

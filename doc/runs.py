@@ -16,6 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ("integrator", "reset_loop")
 NETLIST_COLUMN = ("schematic", "layout", "configured")
 FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
+# the stab bench opens the loops of A1, A2 and H in its own schematic copies of their sub-blocks, whatever
+# cells the run had, and its operating point figure is the worse of those copies and the run's own cells
+ON_SCHEMATIC_COPIES = {"stab.pm_int_deg", "stab.pm_diff_deg", "stab.pm_hamp_deg"}
+PARTLY_ON_COPIES = {"stab.vint_offset_mv"}
 
 
 class RunError(Exception):
@@ -243,6 +247,7 @@ class Row:
     high: float | None
     stretch: bool
     locked: bool
+    figure: str = ""
 
     @property
     def limit(self):
@@ -276,7 +281,7 @@ def read_config(path):
         for spec in source.get("spec", []):
             bench = spec["figure"].split(".")[0]
             rows.append(Row(spec["name"], spec.get("about", spec["name"]), bench, spec.get("unit", ""), spec.get("min"),
-                            spec.get("max"), bool(spec.get("stretch")), locked))
+                            spec.get("max"), bool(spec.get("stretch")), locked, spec["figure"]))
     corners = {corner["name"]: corner for corner in included.get("corner", []) + config.get("corner", [])}
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
     cells = [cell["name"] for cell in config.get("cell", [])]

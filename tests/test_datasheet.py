@@ -230,6 +230,23 @@ def test_figure_tables(tmp_path):
         < text.index("op_ac")
 
 
+def test_stab_margins_of_the_schematic_copies_are_labelled_schematic(tmp_path):
+    folder = tmp_path / "spec" / "stab" / "tt_temp_0"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "cells_core.spice", folder / "cells.spice")
+    sources = figures.Sources(tmp_path / "spec", CELLS)
+    value = runs.Value("pm", runs.parse_place("tt temp=0"), "60", 60.0, "deg", "schematic")
+
+    def row(name, figure):
+        return runs.Row(name, name, "stab", "deg", 45, None, False, True, figure)
+
+    assert sources.of(row("pm_integrator", "stab.pm_int_deg"), value) == "schematic"
+    assert sources.of(row("pm_reset_amplifier", "stab.pm_hamp_deg"), value) == "schematic"
+    assert sources.of(row("pm_return_buffer", "stab.pm_buffer_deg"), value) == "extracted core, rest schematic"
+    assert sources.of(row("op_stab", "stab.vint_offset_mv"), value) == \
+        "extracted core, rest schematic, and schematic copies of sub-blocks"
+
+
 def test_figure_tables_need_each_run_folder(tmp_path):
     run = whole_run(tmp_path)
     (run / "spec" / "ac" / "ss_temp_70" / "cells.spice").unlink()

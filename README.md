@@ -43,7 +43,7 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
 | d4 .. d0 | input | vss or vdd | Cd code, d4 the MSB, 15 pF at code 0 to 24.92 pF at code 31 |
 | iref | input | about 0.7 V | 10 uA reference current sunk by the bias cell |
 | settle | input | vss or vdd | high: settle mode, set by the host after power-up and for 0.5 ms after each rise of over (Start-up and recovery) |
-| over | output | vss or vdd | high while iin is more than about 40 mV from vcmi, that is while A1 has left its range |
+| over | output | vss or vdd | high while A1 has left its range, with iin away from vcmi (datasheet, Start-up and recovery, for its trip points and the corner where it does not rise) |
 | vdd, vss | supply | 1.7 to 1.9 V | one supply and ground |
 
 ## Results
