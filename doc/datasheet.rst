@@ -132,7 +132,7 @@ The response is flat from the reset loop's high-pass, which lies below 100 Hz wi
 Input noise
 ===========
 
-The input noise is taken from .noise on the whole channel with 1 nA of DC input at code 16. Around 10 kHz it is set by Rd, by A2's input noise, by the reducer's output devices in the reset path and by the references. It rises below a few kilohertz, and above 100 kHz, where A1's input noise reaches iin through the capacitance on that node. At 10 kHz the input noise is 45.3 fA/rtHz at tt, 41.0 at ss and 56.3 at ff (datasheet_noise testbench, commit 2ed2c60, extracted core, rest schematic). The share of each block at 10 kHz, and the devices that lead it, are given in Input noise at 10 kHz. The plot shows the error model's terms beside the transistor-level curves. At 10 kHz and tt the model gives 20.6 fA/rtHz for Rd, 5.0 for A1, 22.5 for A2, 31.2 for the reset path, 6.7 for the references and 8.3 for H's output through G, 45.2 fA/rtHz in all against 45.3 from .noise on the channel (model bench at tt, commit 2ed2c60). The reset path is above the 22 fA/rtHz of its budget, because the reducer's output device carries the input current and its noise is set by it (Reset path above its noise budget).
+The input noise is taken from .noise on the whole channel with 1 nA of DC input at code 16. Around 10 kHz it is set by Rd, by A2's input noise, by the reducer's output devices in the reset path and by the references. It rises below a few kilohertz, and above 100 kHz, where A1's input noise reaches iin through the capacitance on that node. At 10 kHz and 1 nA the input noise is at most 41.5 fA/rtHz at tt, 39.9 at ss and 44.2 at ff over 0 and 70 C (noise testbench of the whole run of commit 988f6a3, extracted core, rest schematic). The plot and the figures that follow in this paragraph are of the datasheet_noise testbench on the earlier commit 2ed2c60, before later changes that include R1 in two units and the return buffer's bypasses, which gave 45.3 fA/rtHz at tt, 41.0 at ss and 56.3 at ff (extracted core, rest schematic). The share of each block at 10 kHz, and the devices that lead it, are given in Input noise at 10 kHz. The plot shows the error model's terms beside the transistor-level curves. At 10 kHz and tt the model gives 20.6 fA/rtHz for Rd, 5.0 for A1, 22.5 for A2, 31.2 for the reset path, 6.7 for the references and 8.3 for H's output through G, 45.2 fA/rtHz in all against 45.3 from .noise on the channel (model bench at tt, commit 2ed2c60). The reset path is above the 22 fA/rtHz of its budget, because the reducer's output device carries the input current and its noise is set by it (Reset path above its noise budget).
 
 .. include:: datasheet_noise.inc
 
@@ -148,7 +148,7 @@ Start-up and recovery
 
 The DC reset loop is built for a high-pass corner below 100 Hz from teraohm elements, so on its own it needs seconds to bring vint back from saturation, and the reference filters need minutes at ss and 0 C to reach their taps after power-up. Start-up and recovery therefore go through the settle mode, which the host sets through the trim interface's settle bit (settle0 for this channel).
 
-In settle the filters of vcmi, vref, vcm and A2's tail bias are bypassed to their taps, H's amplifier becomes a follower that holds its summing node, and a driver sets vh from vint against vref's tap, so the settle loop is A1's integrator closed through the transdiodes, with a phase margin of 61 to 74 deg at zero input and 51 to 54 deg at 5 nA (settle_loop testbench at tt, ss and ff, 0 and 70 C, commit ff64238, extracted reset loop, rest schematic). When settle falls, H takes vh over with the charge that C2 then holds, and the driver lets go about 4 us later.
+In settle the filters of vcmi, vref, vcm and A2's tail bias are bypassed to their taps, H's amplifier becomes a follower that holds its summing node, and a driver sets vh from vint against vref's tap, so the settle loop is A1's integrator closed through the transdiodes, with a phase margin of 61 to 74 deg at zero input and 51 to 55 deg at 5 nA (settle_loop testbench at tt, ss and ff, 0 and 70 C, whole run of commit 988f6a3, extracted core, rest schematic). When settle falls, H takes vh over with the charge that C2 then holds, and the driver lets go about 4 us later.
 
 The host must keep this rule:
 
@@ -157,7 +157,7 @@ The host must keep this rule:
 
 over rises when iin leaves vcmi by about 40 mV at the tt, ss and ff corners (overload testbench, schematic). At the fs corner (fast NMOS, slow PMOS) at 70 C and 1.9 V a run outside CI found that it does not rise when iin falls below vcmi, so a negative overload is not reported there, and the channel returns only through R1. A1 holds iin until vint is within about 0.1 V of a rail, so over rises 62 to 64 us after vint leaves its 0.45 V swing at a 5 nA step, and 39 to 41 us at a 10 nA step. It draws 2.5 to 2.9 uA (overload testbench, schematic).
 
-On the schematic of every cell (recovery testbenches at tt, ss and ff, 0 and 70 C, on commit 2096a6a, before the summing node's switch lost its dummy and the driver's feedback pair was widened), vint was back within 50 mV of vref 0.09 to 0.15 ms after each DC step, and after the steps it stayed there to the end of the 6 ms testbench at every place but two: at ff and 70 C after the step to +5 nA and at ss and 0 C after the step to -5 nA, vint drifted after the release to 54 to 57 mV from vref, because the release leaves vh a few tenths of a millivolt from the value that carries the input, which only R1 removes, in seconds. After power-up the settle loop did not settle within the host's 0.5 ms at ss and at ff and 0 C (Settle loop disturbed during power-up at ss in the design notes). With the reset loop drawn and R1 of two units (clean-clone run of commit 7e7fec4, plot above), the step to +5 nA settled in 0.06 to 0.15 ms and stayed within 18 mV of vref, and the step from -5 nA to 0 in 0.14 to 0.16 ms, except at ss and 0 C, where the settle loop swung through the pulse as at power-up and vint went to the rail at the release; after power-up vint went to a rail at the release at every corner. The figures of that run are in the README (Results), and the open places in the pending list.
+On the schematic of every cell (recovery testbenches at tt, ss and ff, 0 and 70 C, on commit 2096a6a, before the summing node's switch lost its dummy and the driver's feedback pair was widened), vint was back within 50 mV of vref 0.09 to 0.15 ms after each DC step, and after the steps it stayed there to the end of the 6 ms testbench at every place but two: at ff and 70 C after the step to +5 nA and at ss and 0 C after the step to -5 nA, vint drifted after the release to 54 to 57 mV from vref, because the release leaves vh a few tenths of a millivolt from the value that carries the input, which only R1 removes, in seconds. After power-up the settle loop did not settle within the host's 0.5 ms at ss and at ff and 0 C (Settle loop disturbed during power-up at ss in the design notes). With the reset loop drawn (whole run of commit 988f6a3, plot above), vint was back within 50 mV of vref 0.14 to 0.15 ms after the step to +5 nA, 0.14 to 0.16 ms after the step from -5 nA to 0 and 0.11 to 0.24 ms after the step to -5 nA, with these exceptions: at ff and 70 C no solver found the operating point before the step to +5 nA; after the step to -5 nA vint drifted to 52.1 mV from vref by the end of the deck at tt and 0 C, and came back only after 4.81 ms at ss and 0 C. After power-up vint was at a rail at tt and ss at 0 C, 88 mV from vref at ss and 70 C, and at tt and ff at 70 C and at ff and 0 C vref, vcm and vcmi ended 0.46 to 0.95 V from their operating point. The figures of that run are in the README (Results), and the open places in the pending list.
 
 The excitation must be off during the pulse. With a 14 nA tone at 10 kHz left on through settle after a step to +5 nA, vint ended at the upper rail at tt and 27 C (recovery_tone_on testbench, commit ff64238, extracted core, rest schematic).
 
@@ -166,7 +166,7 @@ Without the host the channel still returns by itself, through R1 alone. After a 
 Supply rejection
 ================
 
-A supply ripple at 10 kHz reaches the output mainly through vcm and vcmi, whose filter capacitors are MIMs with MOS capacitors beside them. Referred to the input it is 1.5 to 1.8 nA/V at tt, ss and ff at 0 C and at tt and ss at 70 C (psr testbench of the whole run of commit ff64238, extracted core, rest schematic). At ff and 70 C that run found no operating point.
+A supply ripple at 10 kHz reaches the output mainly through vcm and vcmi, whose filter capacitors are MIMs with MOS capacitors beside them. Referred to the input it is 1.39 to 1.81 nA/V at tt, ss and ff at 0 and 70 C (psr testbench of the whole run of commit 988f6a3, extracted core, rest schematic).
 
 .. include:: datasheet_recovery.inc
 
@@ -285,10 +285,10 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
      - 35,115 um²
    * - reset_loop
      - 172.2 um
-     - 270.2 um
-     - 46,525 um²
+     - 273.1 um
+     - 47,007 um²
 
-The areas are those of ``signoff run signoff/core.toml`` on commit 634d413 (``make signoff``), with the reset loop's settle mode drawn. The integrator's has been the same since commit b911879, which placed the overload comparator right of Ci. The differentiator and the bias cell are not drawn yet.
+The areas are those of ``signoff run signoff/core.toml`` in the whole run of commit 988f6a3 (``make signoff``), with the reset loop's settle mode and the return buffer's two bypasses drawn. The integrator's has been the same since commit b911879, which placed the overload comparator right of Ci. The differentiator and the bias cell are not drawn yet.
 
 .. figure:: integrator_layout.png
    :width: 100%
@@ -298,4 +298,4 @@ The areas are those of ``signoff run signoff/core.toml`` on commit 634d413 (``ma
 .. figure:: reset_loop_layout.png
    :width: 100%
 
-   The drawn reset loop (layout, not extracted), rendered by ``make picture`` from the layout of commit 634d413. The NMOS rows are at the bottom with the PMOS rows above them, C1 is at the top left, C2 at the lower right and the settle mode's island at the upper right.
+   The drawn reset loop (layout, not extracted), rendered by ``make picture`` from the layout of commit 2499233. The NMOS rows are at the bottom with the PMOS rows above them, C1 is at the top left, C2 at the lower right and the settle mode's island at the upper right.

@@ -56,7 +56,7 @@ signoff/cortia.toml noise_terms --corner tt,ss,ff` on commit c0c9686, with the i
 The groups follow the hierarchy: Rd is xdiff.xrd, A1 is everything in xint, A2
 everything in xdiff.xamp, the reset path everything in xreset (H, its bias and
 the return path), the references everything in xbias, and other is the Cd bank.
-ff at 70 C is the worst corner, at 56.3 fA/rtHz against the specification's 60.
+In that run ff at 70 C is the worst corner, at 56.3 fA/rtHz against the specification's 60.
 
 Reset path
 ----------

@@ -1,6 +1,6 @@
 # cortia
 
-cortia is one channel of a transimpedance front end for impedance and lock-in sensing of nanodevices and electrodes, built as a hard macro in SKY130 at 1.8 V. It gives 1 MOhm of transimpedance to beyond 1 MHz, with an input current noise of 41 to 56 fA/rtHz at 10 kHz over its corners, and works from 1.7 to 1.9 V and from 0 to 70 C.
+cortia is one channel of a transimpedance front end for impedance and lock-in sensing of nanodevices and electrodes, built as a hard macro in SKY130 at 1.8 V. It gives 1 MOhm of transimpedance to beyond 1 MHz, with an input current noise of 38 to 44 fA/rtHz at 10 kHz over its corners and temperatures (Results), and works from 1.7 to 1.9 V and from 0 to 70 C.
 
 The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts the input current to a voltage, and a differentiator with Rd near 25 kOhm and Cd near 20 pF converts it back, so the transimpedance is Rd Cd/Ci. A DC reset loop returns the input's DC current, up to 5 nA of either sign, through pseudo-resistors and a 24:1 current reducer, so the integrator never saturates on it. The loop's integral path takes the mean of vint from an averager with its pole near 500 Hz, through a clamp that keeps it within about 0.2 V above vref, so that neither a large tone nor a saturated integrator reaches the pseudo-resistor R1. The 5-bit Cd code trims the gain once in production.
 
@@ -48,29 +48,31 @@ The integrator and the reset loop are drawn in Magic from the PDK's device gener
 
 ## Results
 
-The figures below are from `bash .ci/run` on a clean clone of commit 7e7fec4 with an empty HOME, 8 cores, in 55.5 minutes. Its `make signoff` ran `signoff run signoff/core.toml` and then `signoff run signoff/cortia.toml` with the integrator and the reset loop extracted from their layouts and the bias, references and differentiator cells as schematics. That run ended in SIGNOFF FAIL because the rows now listed in signoff/pending were not listed yet; every row that is not in the list was met. The later commits change only testbenches, tests, documents and a comment. Of the testbenches, the stab testbench counts its code 31 operating point in vint_offset_mv (run by itself at tt, ss and ff, 0 and 70 C, all six met, ff at 70 C after three solver runs), and the trim testbench gives no transimpedance where no run found a solution, which turns the one invalid trim point below into a missing value. Each figure is the worst over the corners, temperatures and supplies that the row names. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, low), and rows that depend on temperature run at 0 and 70 C at each corner.
+The figures below are from `bash .ci/run` on a clean clone of commit 988f6a3 with an empty HOME, 8 cores, in 69.4 minutes. Its `make signoff` ran `signoff run signoff/core.toml` and then `signoff run signoff/cortia.toml` with the integrator and the reset loop extracted from their layouts and the bias, references and differentiator cells as schematics. The stab testbench builds the channel for the loops of A1, A2 and H from its own schematic copies of their sub-blocks, so those three margins are schematic figures, while it opens the return buffer inside the run's extracted reset loop. The run ended in SIGNOFF OPEN: every row that is not in signoff/pending was met, and every row that was missed stands there with its reason. The later commits change only documents and the pending list. Each figure is the worst over the corners, temperatures and supplies that the row names. The corners are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, low), and rows that depend on temperature run at 0 and 70 C at each corner.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | transimpedance error after trim, 27 C (zt_trim_27c) | at most 2% | 0.09% | 0.46% | 0.70% |
-| transimpedance error after trim, 0 and 70 C (zt_trim_span) | at most 5% | 2.39% | 2.78% | 1.87%, no valid point at 70 C and 1.9 V |
-| the same over 8 mismatch samples at tt (zt_trim_27c_mismatch, zt_trim_span_mismatch) | 2% and 5% | 0.51% and 2.86% | | |
+| transimpedance error after trim, 0 and 70 C (zt_trim_span) | at most 5% | 2.39% | 2.78% | 1.87%, no value at 70 C and 1.9 V |
+| the same over 8 mismatch samples at tt (zt_trim_27c_mismatch, zt_trim_span_mismatch) | 2% and 5% | 0.39% and 2.54% | | |
 | change of transimpedance between 0 and 5 nA (zt_dc_input) | below 1 dB | 0.007 dB | 0.008 dB | 0.007 dB |
 | -3 dB bandwidth with 2 pF source (bandwidth) | at least 1 MHz | 1.67 MHz | 1.39 MHz | 2.02 MHz |
 | input noise at 10 kHz, 1 nA DC (input_noise) | at most 60 fA/rtHz | 41.5 | 39.9 | 44.2 |
-| phase margin of A1 (pm_integrator) | at least 45 deg | 102.8 | 107.2 | 98.7 |
-| phase margin of A2, codes 0 and 31 (pm_differentiator) | at least 45 deg | 58.4 | 76.1 | 66.6 |
-| phase margin of H's amplifier (pm_reset_amplifier) | at least 45 deg | 81.0 | 80.4 | 79.0 |
+| phase margin of A1 (pm_integrator), schematic | at least 45 deg | 102.8 | 107.2 | 98.7 |
+| phase margin of A2, codes 0 and 31 (pm_differentiator), schematic | at least 45 deg | 58.4 | 76.1 | 66.6 |
+| phase margin of H's amplifier (pm_reset_amplifier), schematic | at least 45 deg | 81.0 | 80.5 | 79.0 |
+| phase margin of the return buffer at 0 nA (pm_return_buffer) | at least 45 deg | 53.1 | 53.8 | 52.2 |
+| the same at +5 and -5 nA (pm_return_buffer_5na, own) | at least 45 deg | 80.9 | 82.7, none at 0 C | 79.1 |
 | phase margin of the reset loop at 0 nA (pm_reset_loop_zero) | at least 45 deg | 67.4 | 66.6 | 68.1 |
-| phase margin of the reset loop at 5 nA (pm_reset_loop_5na) | at least 45 deg | 86.4 | 84.2 | 85.8 |
+| phase margin of the reset loop at 5 nA (pm_reset_loop_5na) | at least 45 deg | 86.4 | 84.4 | 85.8 |
 | transimpedance from a transient, code 16 (function) | 0.75 to 1.25 MOhm | 0.985 MOhm | 1.097 MOhm | 0.866 MOhm |
 | supply current (supply_current) | at most 2.4 mA | 1.27 mA | | |
 | supply rejection at 10 kHz, input-referred (psr, own) | at most 2 nA/V | 1.62 | 1.81 | 1.65 |
-| settle loop margin at 0 and 5 nA (pm_settle_loop_zero, _5na, own) | at least 45 deg | 66.2 and 52.3 | 70.9 and 52.3 | 61.4 and 51.1 |
+| settle loop margin at 0 and 5 nA (pm_settle_loop_zero, _5na, own) | at least 45 deg | 66.1 and 51.0 | 70.8 and 54.0 | 61.3 and 52.1 |
 
-At ff, 70 C and 1.9 V every run of the trim testbench found an operating point for its op command, but not for the ac analyses that follow, which solve their own: their operating point had vref 0.46 V below its tap under both solvers and with node damping (Operating points lost to the solver). That point, the model testbench at ss (its open-loop bench of A1 has no operating point at 0 C and 1.9 V) and at ff (its channel deck's operating points were no solution after 8 retries) stand in signoff/pending. A2's margin at code 31 reads 58.4 deg at tt and 70 C at a crossover of 0.39 MHz, against 85.6 deg at 0 C at 57 MHz; its operating point holds vref, vcm and out within 1 mV of each other, and the cause of the low crossover was not found.
+At ff, 70 C and 1.9 V the trim testbench had not finished after signoff's 30 minutes: in its first three runs the check ac analysis at code 16 solved an operating point with a reference or the differentiator off its levels, and the fourth run, with KLU and node damping, was cut off (Operating points lost to the solver). The model testbench gave no parameters at ss, where its open-loop bench of A1 has no operating point at 0 C and 1.9 V, and at ff its channel deck's operating points were no solution after 17 retries. At ss and 0 C at -5 nA the return buffer's loop gain never reaches 1, so it has no margin there (Return path out of headroom at ss, 0 C and -5 nA). These stand in signoff/pending. A2's margin at code 31 reads 58.4 deg at tt and 70 C at a crossover of 0.39 MHz, against 85.6 deg at 0 C at 57 MHz, and the cause of the low crossover was not found.
 
-The two repairs of this round are R1, now two units in parallel with the summing node on their shared middle diffusion (Reset loop held off by junction leakage), which removed the false state of the mismatch samples at 70 C (the samples now sit at most 30 mV from vref, against up to 45 mV and three samples at the rail before), and the testbenches' solver runs (Operating points lost to the solver). After a DC step the settle mode brings vint back within 50 mV of vref in 0.06 to 0.29 ms at every corner and temperature but four places, and after the step to +5 nA vint stays within 18 mV of vref to the end of the 6 ms testbench. The places that are still open stand in signoff/pending: the power-up sequence, which ends with vint at a rail at every corner; the step from -5 nA to 0 at ss and 0 C, where the settle loop swings as at power-up; the drift after the release at tt and 0 C (52.9 mV) and the slow return at ss and 0 C (4.85 ms) after the step to -5 nA; recovery_pos at ff and 70 C, where no solver found the operating point before the step; and over's delay, 64.6 to 74.8 us against 50. The drawn core (`signoff run signoff/core.toml`, same run) passes DRC, LVS, extraction and its planted fault, with 35,115 um² for the integrator and 46,525 um² for the reset loop.
+The repair of this round is a pair of 0.5 pF MIM bypasses across the return buffer's level-shift diodes, drawn beside Cb in the reset loop, which lifts the buffer's margin at zero input on the drawn reset loop from 34.5 to 41.0 deg on commit de1c916 to 52.2 to 55.1 deg at every corner and temperature in this run (Return buffer ringing on the drawn reset loop); the channel testbenches retry gmin stepping with factors 1.5 and 1.2 as well (Operating points lost to the solver). After a DC step the settle mode brings vint back within 50 mV of vref in 0.14 to 0.16 ms after the step from -5 nA to 0 at every corner and temperature, in 0.14 to 0.15 ms after the step to +5 nA at every place but ff and 70 C, and in 0.11 to 0.24 ms after the step to -5 nA at every place but tt and ss at 0 C. The places that are still open stand in signoff/pending: the power-up sequence, which ends with vint at a rail at tt and ss at 0 C (901 and 848 mV from vref), 88 mV from vref at ss and 70 C, and, at tt and ff at 70 C and at ff and 0 C, with vref, vcm and vcmi 0.46 to 0.95 V from their operating point; the drift after the release at tt and 0 C (52.1 mV) and the slow return at ss and 0 C (4.81 ms) after the step to -5 nA; recovery_pos at ff and 70 C, where no solver found the operating point before the step; and over's delay, 64.6 to 74.8 us against 50. The drawn core (`signoff run signoff/core.toml`, same run) passes DRC, LVS, extraction and its planted fault, with 35,115 um² for the integrator and 47,007 um² for the reset loop.
 
 Five planted faults stand in the configurations, and the run above caught each: Rd a tenth of its length (function row), the Cd bank's MSB group with 8 cells in place of 16 (function_typical), a trim frame of seventeen or more edges that is applied (logic_bench), a cascode on the wrong fold (LVS of the drawn integrator) and the vcm bypass switch driven by settle in place of its inverse (input_noise, 64.0 fA/rtHz at ff and 70 C on a copy).
 
@@ -93,7 +95,7 @@ Both create a Python environment in .venv with numpy, scipy, pytest and matplotl
 
 The production trim measures the gain around 10 kHz at codes 8 and 24 at 27 C and 1.8 V, fits the gain against the code, and picks the code nearest 1 MOhm, clamped to 0 to 31 and flagged when clamped (trim/procedure.py). The trim testbench (bench/trim.py) runs that procedure inside one ngspice run, applies the chosen code at the run's own temperature and supply, and prints the remaining error.
 
-The error model in model/, run by bench/model.py, takes its parameters from testbenches of the cells in one run at each corner and agrees with the channel to within 0.02 dB at 10 kHz (Error model). `make yield` runs it at tt and puts 200 mismatch samples of it through the same procedure, all of which meet both trim rows.
+The error model in model/, run by bench/model.py, takes its parameters from testbenches of the cells in one run at each corner. It agreed with the channel to within 0.02 dB at 10 kHz at tt, ss and ff in the runs of commit 1e593ec (Error model); the latest whole run gave no valid figure at ss and ff (pending list). `make yield` runs it at tt and puts 200 mismatch samples of it through the same procedure, all of which meet both trim rows.
 
 ## Repository
 
