@@ -1,6 +1,6 @@
 # cortia
 
-cortia is one channel of a transimpedance front end for impedance and lock-in sensing of nanodevices and electrodes, built as a hard macro in SKY130 at 1.8 V. It gives 1 MOhm of transimpedance to beyond 1 MHz, with an input current noise of 38 to 44 fA/rtHz at 10 kHz over its corners and temperatures (Results), and works from 1.7 to 1.9 V and from 0 to 70 C.
+cortia is one channel of a transimpedance front end for impedance and lock-in sensing of nanodevices and electrodes, built as a hard macro in SKY130 at 1.8 V. It gives 1 MOhm of transimpedance to beyond 1 MHz, with an input current noise of 38 to 44 fA/rtHz at 10 kHz over its corners and temperatures (clean-clone run of commit 988f6a3, extracted core, rest schematic; Results), and works from 1.7 to 1.9 V and from 0 to 70 C.
 
 The channel has no feedback resistor. An integrator with Ci = 0.5 pF converts the input current to a voltage, and a differentiator with Rd near 25 kOhm and Cd near 20 pF converts it back, so the transimpedance is Rd Cd/Ci. A DC reset loop returns the input's DC current, up to 5 nA of either sign, through pseudo-resistors and a 24:1 current reducer, so the integrator never saturates on it. The loop's integral path takes the mean of vint from an averager with its pole near 500 Hz, through a clamp that keeps it within about 0.2 V above vref, so that neither a large tone nor a saturated integrator reaches the pseudo-resistor R1. The 5-bit Cd code trims the gain once in production.
 
